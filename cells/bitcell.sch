@@ -5,13 +5,18 @@ V {}
 S {}
 E {}
 T {bitcell.sch: 6T storage cell} -260 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MPL L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MPL L=0.25 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {L 0.25, as 0.15 leaks 3.7 nA at ff, 85 C} 60 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MNL L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {1.5x access width for read SNM} 60 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 60 0 0 {name=MAL L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -60 0 0 {name=MPR L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum width, 103 uA read at sf} -300 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -60 0 0 {name=MPR L=0.25 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {L 0.25, as 0.15 leaks 3.7 nA at ff, 85 C} 360 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 60 0 0 {name=MNR L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {1.5x access width for read SNM} 360 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 60 0 0 {name=MAR L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {first guess, set by the sizing sweep} 40 120 0 0 0.2 0.2 {}
+T {minimum width, 103 uA read at sf} 400 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 -60 0 0 {name=l1 lab=QB}
 C {lab_pin.sym} 20 -90 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -60 0 0 {name=l3 lab=VDD}
