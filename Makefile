@@ -10,9 +10,9 @@ CONFIG     := signoff/segmora.toml
 CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETS  := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells main test signoff sim clean
+.PHONY: all cells netlists main test signoff sim sweeps clean
 
-all: cells
+all: netlists cells
 
 # ----------------------------------------------------------------------------
 # Leaf cell netlists
@@ -29,22 +29,30 @@ build/cells/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; exit 1; }
 
 # ----------------------------------------------------------------------------
+# Typed-out netlists and decks (regular arrays, from their scripts)
+# ----------------------------------------------------------------------------
+
+netlists:
+	$(PYTHON) spice/gen_netlists.py
+	$(PYTHON) benches/gen_macro_decks.py
+
+# ----------------------------------------------------------------------------
 # Main job and tests
 # ----------------------------------------------------------------------------
 
-main: cells
+main: netlists cells
 	signoff sim $(CONFIG) macro_typical --corner tt
 
 test: cells
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells
+signoff: netlists cells
 	signoff run $(CONFIG)
 
 # One bench at one corner while designing: make sim BENCH=cell_snm CORNER=ss
 BENCH  ?= macro_typical
 CORNER ?= tt
-sim: cells
+sim: netlists cells
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 clean:

@@ -1,0 +1,103 @@
+# ----------------------------------------------------------------------------
+# macro_deck.py: types out ngspice decks that run the macro
+# ----------------------------------------------------------------------------
+
+import pattern
+
+BLOCK_FILES = ["ctrl", "row_decoder", "se_timer", "sram_column", "sram_column_sch", "segmora"]
+INPUT_PINS = ["CE", "WE"] + [f"A{b}" for b in range(4)] + [f"D{b}" for b in range(pattern.BITS)]
+Q_LOAD_FF = 10
+
+
+def pin_levels(sequence):
+    """Logic level of each input pin, cycle by cycle."""
+    levels = {pin: [] for pin in INPUT_PINS}
+    for access in sequence:
+        levels["CE"].append(1)
+        levels["WE"].append(1 if access.write else 0)
+        for bit in range(4):
+            levels[f"A{bit}"].append(access.address >> bit & 1)
+        for bit in range(pattern.BITS):
+            levels[f"D{bit}"].append(access.data >> bit & 1 if access.write else 0)
+    return levels
+
+
+def pwl(levels, after_rise_ns):
+    """PWL points of one pin; it starts at its first level."""
+    volts = "{vdd}"
+    points = [(0.0, levels[0])]
+    for cycle in range(1, len(levels)):
+        if levels[cycle] != levels[cycle - 1]:
+            start = pattern.input_time(cycle, after_rise_ns)
+            points.append((start, levels[cycle - 1]))
+            points.append((start + pattern.EDGE_NS, levels[cycle]))
+    text = " ".join(f"{t:.3f}n {volts if v else 0}" for t, v in points)
+    return f"pwl({text})"
+
+
+def stop_time(sequence):
+    return pattern.rise_time(len(sequence))
+
+
+def deck(title, sequence, trim, saves, data_file, after_rise_ns=None, preset=None,
+         includes=None, header=None, max_step_ps=500):
+    """The macro under a sequence of accesses, from kit buffers on a bench supply.
+
+    preset maps word -> value and sets every cell by .ic before the first cycle.
+    includes lists block files; header and includes are absolute paths in a
+    command bench, and $ROOT paths in a signoff deck.
+    """
+    lines = [f"* {title}", ""]
+    if header:
+        lines += [f".include {path}" for path in header]
+    for path in includes or [f"$ROOT/spice/{name}.spice" for name in BLOCK_FILES]:
+        lines.append(f".include {path}")
+
+    lines += ["", "* supplies: the macro's own, and one for bench drivers and loads",
+              "vmacro vdd_m 0 {vdd}", "vbench vdd_b 0 {vdd}", ""]
+
+    lines.append("* clock through buf_8, inputs and trim through buf_2")
+    period = pattern.CYCLE_NS
+    high = period / 2 - pattern.EDGE_NS
+    lines.append(f"vclk clk_s 0 pulse(0 {{vdd}} {pattern.FIRST_RISE_NS}n {pattern.EDGE_NS}n "
+                 f"{pattern.EDGE_NS}n {high}n {period}n)")
+    lines.append("xbclk clk_s 0 0 vdd_b vdd_b clk sky130_fd_sc_hd__buf_8")
+    for pin, levels in pin_levels(sequence).items():
+        name = pin.lower()
+        lines.append(f"v{name} {name}_s 0 {pwl(levels, after_rise_ns)}")
+        lines.append(f"xb{name} {name}_s 0 0 vdd_b vdd_b {name} sky130_fd_sc_hd__buf_2")
+    for bit in range(3):
+        level = "{vdd}" if trim >> bit & 1 else "0"
+        lines.append(f"vtrim{bit} trim{bit}_s 0 {level}")
+        lines.append(f"xbtrim{bit} trim{bit}_s 0 0 vdd_b vdd_b trim{bit} sky130_fd_sc_hd__buf_2")
+
+    pins = (["clk", "ce", "we"] + [f"a{b}" for b in range(4)] + [f"d{b}" for b in range(pattern.BITS)]
+            + [f"q{b}" for b in range(pattern.BITS)] + ["trim0", "trim1", "trim2", "vdd_m", "0"])
+    lines += ["", "* macro", "xdut " + " ".join(pins[:24]), "+ " + " ".join(pins[24:]) + " segmora", ""]
+
+    lines.append(f"* Q loads: inv_2 and {Q_LOAD_FF} fF each")
+    for bit in range(pattern.BITS):
+        lines.append(f"xql{bit} q{bit} 0 0 vdd_b vdd_b qn{bit} sky130_fd_sc_hd__inv_2")
+        lines.append(f"cql{bit} q{bit} 0 {Q_LOAD_FF}f")
+
+    if preset is not None:
+        lines += ["", "* array preset"]
+        for word, value in preset.items():
+            for bit in range(pattern.BITS):
+                one = value >> bit & 1
+                cell = f"xdut.xcol{bit}.xcolumn.xcell{word}"
+                lines.append(f".ic v({cell}.q)={'{vdd}' if one else 0} v({cell}.qb)={0 if one else '{vdd}'}")
+
+    stop = stop_time(sequence)
+    lines += ["", f".tran 10p {stop:.1f}n 0 {max_step_ps}p", "", ".control",
+              "save " + " ".join(saves), "run",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              f"wrdata {data_file} " + " ".join(saves), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def macro_saves(bit_lines=True):
+    saves = ["v(clk)"] + [f"v(q{b})" for b in range(pattern.BITS)] + ["i(vmacro)"]
+    if bit_lines:
+        saves += ["v(xdut.bl0)", "v(xdut.blb0)"]
+    return saves

@@ -1,0 +1,66 @@
+# ----------------------------------------------------------------------------
+# pattern.py: access sequences and input timing of the macro benches
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+WORDS = 16
+BITS = 16
+MASK = (1 << BITS) - 1
+
+# Timing, ns
+CYCLE_NS = 10.0
+FIRST_RISE_NS = 10.0
+EDGE_NS = 0.1
+INPUT_AFTER_FALL_NS = 1.0
+
+
+@dataclass(frozen=True)
+class Access:
+    write: bool
+    address: int
+    data: int
+
+
+def checkerboard(word, inverse=False):
+    value = 0x5555 if word % 2 == 0 else 0xAAAA
+    return value ^ MASK if inverse else value
+
+
+def march():
+    """Checkerboard up, read up, inverse up, read down.
+
+    Every read after the first flips all 16 outputs, and the inverse pass
+    starts by reading the word just written.
+    """
+    up = range(WORDS)
+    down = range(WORDS - 1, -1, -1)
+    sequence = [Access(True, w, checkerboard(w)) for w in up]
+    sequence += [Access(False, w, checkerboard(w)) for w in up]
+    sequence += [Access(True, w, checkerboard(w, True)) for w in up]
+    sequence += [Access(False, w, checkerboard(w, True)) for w in down]
+    return sequence
+
+
+def unique_word(word):
+    """A value that no other word holds, with every nibble moving."""
+    return (word | (word ^ 0xF) << 4 | ((word * 5) & 0xF) << 8 | ((word * 11 + 3) & 0xF) << 12) & MASK
+
+
+def address_pass():
+    """Each word a different value, then every word read back."""
+    sequence = [Access(True, w, unique_word(w)) for w in range(WORDS)]
+    sequence += [Access(False, w, unique_word(w)) for w in range(WORDS)]
+    return sequence
+
+
+def rise_time(cycle):
+    return FIRST_RISE_NS + cycle * CYCLE_NS
+
+
+def input_time(cycle, after_rise_ns=None):
+    """When the inputs of a cycle change: after the previous fall, or a
+    given time after the previous rise (the hold-time run)."""
+    if after_rise_ns is None:
+        return rise_time(cycle) - CYCLE_NS / 2 + INPUT_AFTER_FALL_NS
+    return rise_time(cycle) - CYCLE_NS + after_rise_ns
