@@ -4,41 +4,43 @@ K {}
 V {}
 S {}
 E {}
-T {write_driver.sch: placeholder, ports only} -260 -300 0 0 0.3 0.3 {}
+T {write_driver.sch: NMOS write driver with data inverter} -260 -300 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -240 0 0 {name=p1 lab=BL}
-C {lab_pin.sym} -200 -240 0 0 {name=l1 lab=BL}
 C {iopin.sym} -200 -220 0 0 {name=p2 lab=BLB}
-C {lab_pin.sym} -200 -220 0 0 {name=l2 lab=BLB}
 C {ipin.sym} -200 -200 0 0 {name=p3 lab=WEN}
-C {lab_pin.sym} -200 -200 0 0 {name=l3 lab=WEN}
 C {ipin.sym} -200 -180 0 0 {name=p4 lab=DIN}
-C {lab_pin.sym} -200 -180 0 0 {name=l4 lab=DIN}
 C {iopin.sym} -200 -160 0 0 {name=p5 lab=VDD}
-C {lab_pin.sym} -200 -160 0 0 {name=l5 lab=VDD}
 C {iopin.sym} -200 -140 0 0 {name=p6 lab=VSS}
-C {lab_pin.sym} -200 -140 0 0 {name=l6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=MSTUB0 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 60 0 0 {name=ls0_60 lab=BL}
-C {lab_pin.sym} 220 30 0 0 {name=ls0_30 lab=VSS}
-C {lab_pin.sym} 220 60 0 0 {name=ls0_60 lab=VSS}
-C {lab_pin.sym} 220 90 0 0 {name=ls0_90 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=MSTUB1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 60 0 0 {name=ls1_60 lab=BLB}
-C {lab_pin.sym} 420 30 0 0 {name=ls1_30 lab=VSS}
-C {lab_pin.sym} 420 60 0 0 {name=ls1_60 lab=VSS}
-C {lab_pin.sym} 420 90 0 0 {name=ls1_90 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=MSTUB2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 60 0 0 {name=ls2_60 lab=WEN}
-C {lab_pin.sym} 620 30 0 0 {name=ls2_30 lab=VSS}
-C {lab_pin.sym} 620 60 0 0 {name=ls2_60 lab=VSS}
-C {lab_pin.sym} 620 90 0 0 {name=ls2_90 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 60 0 0 {name=MSTUB3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 60 0 0 {name=ls3_60 lab=DIN}
-C {lab_pin.sym} 820 30 0 0 {name=ls3_30 lab=VSS}
-C {lab_pin.sym} 820 60 0 0 {name=ls3_60 lab=VSS}
-C {lab_pin.sym} 820 90 0 0 {name=ls3_90 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -260 0 0 {name=MSTUBP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 -260 0 0 {name=lsp1 lab=VDD}
-C {lab_pin.sym} 20 -290 0 0 {name=lsp2 lab=VDD}
-C {lab_pin.sym} 20 -260 0 0 {name=lsp3 lab=VDD}
-C {lab_pin.sym} 20 -230 0 0 {name=lsp4 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=MPI L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 -160 0 0 {name=l1 lab=DIN}
+C {lab_pin.sym} 20 -190 0 0 {name=l2 lab=VDD}
+C {lab_pin.sym} 20 -160 0 0 {name=l3 lab=VDD}
+C {lab_pin.sym} 20 -130 0 0 {name=l4 lab=DINB}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MNI L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {data inverter, off the critical path} 40 -80 0 0 0.2 0.2 {}
+C {lab_pin.sym} -20 -60 0 0 {name=l5 lab=DIN}
+C {lab_pin.sym} 20 -90 0 0 {name=l6 lab=DINB}
+C {lab_pin.sym} 20 -60 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 20 -30 0 0 {name=l8 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=MNWL L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {WEN next to the bit line keeps the data node off it} 240 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 180 60 0 0 {name=l9 lab=WEN}
+C {lab_pin.sym} 220 30 0 0 {name=l10 lab=BL}
+C {lab_pin.sym} 220 60 0 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 220 90 0 0 {name=l12 lab=nl}
+C {sky130_fd_pr/nfet_01v8.sym} 200 160 0 0 {name=MNDL L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 160 0 0 {name=l13 lab=DINB}
+C {lab_pin.sym} 220 130 0 0 {name=l14 lab=nl}
+C {lab_pin.sym} 220 160 0 0 {name=l15 lab=VSS}
+C {lab_pin.sym} 220 190 0 0 {name=l16 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=MNWR L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 60 0 0 {name=l17 lab=WEN}
+C {lab_pin.sym} 420 30 0 0 {name=l18 lab=BLB}
+C {lab_pin.sym} 420 60 0 0 {name=l19 lab=VSS}
+C {lab_pin.sym} 420 90 0 0 {name=l20 lab=nr}
+C {sky130_fd_pr/nfet_01v8.sym} 400 160 0 0 {name=MNDR L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {stack pulls 21 fF below 10% in 0.16 ns at ss} 440 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 380 160 0 0 {name=l21 lab=DIN}
+C {lab_pin.sym} 420 130 0 0 {name=l22 lab=nr}
+C {lab_pin.sym} 420 160 0 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 420 190 0 0 {name=l24 lab=VSS}
