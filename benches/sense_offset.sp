@@ -29,21 +29,21 @@ vse  se_in 0 pwl(0 0  0.5n 0  0.6n {vdd})
 xbse se_in vss vss vdd vdd se sky130_fd_sc_hd__buf_8
 
 * the other 15 tails on SE, as gate loads of the same size
-xtail0  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
-xtail1  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
-xtail2  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
-xtail3  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
-xtail4  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
-xtail5  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
-xtail6  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
-xtail7  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
-xtail8  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
-xtail9  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
-xtail10 vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
-xtail11 vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
-xtail12 vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
-xtail13 vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
-xtail14 vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
+xtail0  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xtail1  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xtail2  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xtail3  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xtail4  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xtail5  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xtail6  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xtail7  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xtail8  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xtail9  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xtail10 vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xtail11 vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xtail12 vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xtail13 vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xtail14 vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
 
 * estimated wire capacitance of the SE net across 16 columns
 cwire_se se vss 20f

@@ -12,49 +12,49 @@ C {opin.sym} -100 -180 0 0 {name=p4 lab=SAQ}
 C {opin.sym} -100 -160 0 0 {name=p5 lab=SAQB}
 C {iopin.sym} -200 -140 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -200 -120 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MTAIL L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {tail on SE, sized for 50 mV resolved near 0.3 ns at ss} 440 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MTAIL L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tail on SE, kept small as 16 of them load SE} 440 380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 400 0 0 {name=l1 lab=SE}
 C {lab_pin.sym} 420 370 0 0 {name=l2 lab=tail}
 C {lab_pin.sym} 420 400 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 420 430 0 0 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MINL0 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {input unit, four a side for ABBA, area sets 3 mV of offset} 40 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MINL0 L=0.5 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {input unit, four a side for ABBA, gate area trades offset against kickback} 40 280 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 300 0 0 {name=l5 lab=BL}
 C {lab_pin.sym} 20 270 0 0 {name=l6 lab=xl}
 C {lab_pin.sym} 20 300 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 330 0 0 {name=l8 lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 120 300 0 0 {name=MINL1 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 300 0 0 {name=MINL1 L=0.5 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 100 300 0 0 {name=l9 lab=BL}
 C {lab_pin.sym} 140 270 0 0 {name=l10 lab=xl}
 C {lab_pin.sym} 140 300 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 140 330 0 0 {name=l12 lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 240 300 0 0 {name=MINL2 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 300 0 0 {name=MINL2 L=0.5 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 300 0 0 {name=l13 lab=BL}
 C {lab_pin.sym} 260 270 0 0 {name=l14 lab=xl}
 C {lab_pin.sym} 260 300 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 260 330 0 0 {name=l16 lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 360 300 0 0 {name=MINL3 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 300 0 0 {name=MINL3 L=0.5 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 300 0 0 {name=l17 lab=BL}
 C {lab_pin.sym} 380 270 0 0 {name=l18 lab=xl}
 C {lab_pin.sym} 380 300 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 380 330 0 0 {name=l20 lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MINR0 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MINR0 L=0.5 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 300 0 0 {name=l21 lab=BLB}
 C {lab_pin.sym} 620 270 0 0 {name=l22 lab=xr}
 C {lab_pin.sym} 620 300 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 620 330 0 0 {name=l24 lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 720 300 0 0 {name=MINR1 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 300 0 0 {name=MINR1 L=0.5 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 300 0 0 {name=l25 lab=BLB}
 C {lab_pin.sym} 740 270 0 0 {name=l26 lab=xr}
 C {lab_pin.sym} 740 300 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 740 330 0 0 {name=l28 lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 840 300 0 0 {name=MINR2 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 300 0 0 {name=MINR2 L=0.5 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 300 0 0 {name=l29 lab=BLB}
 C {lab_pin.sym} 860 270 0 0 {name=l30 lab=xr}
 C {lab_pin.sym} 860 300 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 860 330 0 0 {name=l32 lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 960 300 0 0 {name=MINR3 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 300 0 0 {name=MINR3 L=0.5 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 300 0 0 {name=l33 lab=BLB}
 C {lab_pin.sym} 980 270 0 0 {name=l34 lab=xr}
 C {lab_pin.sym} 980 300 0 0 {name=l35 lab=VSS}
