@@ -55,5 +55,12 @@ CORNER ?= tt
 sim: netlists cells
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# ----------------------------------------------------------------------------
+# Long sweeps, outside CI; results are recorded in runs/
+# ----------------------------------------------------------------------------
+
+sweeps: cells
+	$(PYTHON) sweeps/cell_sizing.py
+
 clean:
 	rm -rf build

@@ -6,8 +6,8 @@
 
 The trim search runs at trim_vdd and trim_temp on the corner's process. At a
 code it reads every word of an array preset to the checkerboard, then to its
-inverse. Pass and fail are monotonic in the code, so a bisection finds the
-tester's first passing code. The chosen code is that code plus one guard step.
+inverse. Pass and fail are monotonic in the code, so code 0 and then a
+bisection find the tester's first passing code. The chosen code is that code plus one guard step.
 The macro then writes and reads the pattern at the corner with that code.
 """
 
@@ -97,8 +97,14 @@ def passes(code, header, workdir, vdd):
 
 
 def first_passing_code(test):
-    """Least code that passes, by bisection; CODES when none does."""
-    low, high = 0, CODES
+    """Least code that passes; CODES when none does.
+
+    Code 0 is tried first, as the tester's first step, and a bisection of
+    codes 1 to 7 follows only when it fails, so at most four codes are run.
+    """
+    if test(0):
+        return 0
+    low, high = 1, CODES
     while low < high:
         middle = (low + high) // 2
         if test(middle):

@@ -59,3 +59,75 @@ what was changed. Run records are in ``runs/``.
 2.4 Control-language suffix
    ``echo "split$&code\_mv"`` prints nothing useful in an ngspice control
    block. A ``set`` variable holds the suffix instead.
+
+3. Column
+---------
+
+3.1 Sense offset of 19.3 mV at tt
+   The first sense amplifier (input units 1/0.3 um, cross-coupled NMOS 1 um,
+   tail 2 um) had this sigma. A known gate offset on each device showed the
+   cross-coupled NMOS mismatch reaching the input at 0.62, because the
+   moment each NMOS turns on depends on how fast its X node falls. The input
+   units and the cross-coupled NMOS were enlarged (6.3 to 7.1 mV).
+
+3.2 Short inside dout_latch
+   An inner node named ``q`` sat beside the port ``Q``. ngspice folds case,
+   so the latch node was tied to the output. The nodes are now ``state`` and
+   ``stateb``.
+
+3.3 Offset decided too early at ss
+   Reading the decision 0.8 ns after SE caught a near-balanced latch that had
+   not resolved yet. It is now read 1.3 ns after SE.
+
+3.4 Control language
+   ``<`` inside ``let`` is taken as a redirection, so ``lt`` is used.
+   Vectors made by ``let`` are lost at each rerun, so the bisection state is
+   kept in ``set`` variables.
+
+3.5 Cells metastable in cell_write
+   The cells came up near 0.8 V at the operating point. Every cell now starts
+   from a set state with ``.ic``.
+
+3.6 SE fell after the precharge had started
+   SE returned low about 0.25 ns after PCB fell, so the bit line being
+   restored drained the sense amplifier's inner node through the tail that
+   was still on, about 46 fJ a column in every read. The starved stage's
+   pull-back PMOS was widened to 3 um and the SE driver's fall path made
+   faster, so SE now falls about 0.18 ns before the precharge starts.
+
+3.7 Halved sense amplifier missed the offset limit
+   Input units of W 1 um with latch NMOS of W 2 um gave 12.2 mV sigma at tt.
+   Input units of W 1.5 um with latch NMOS of W 4 um and a 2 um tail give
+   7.08 to 8.05 mV (``runs/energy_sense_timer-20261225.txt``).
+
+3.8 Scratch column deck oscillated
+   The dummy word line's driver had its kill input on SE, so SE pulled DWL
+   down, the ramp reset, SE fell and DWL rose again. The DWL driver has no
+   kill, as in the decoder.
+
+3.9 Faster SE fall slowed the timed edge
+   The wider pull-back PMOS loads the ramp node, so the delay at code 0 grew
+   by 63 ps at ss and the least trim step fell from 43.9 to 35.7 mV. That is
+   4.4 sigma of the worst offset sigma, above the 3 sigma goal and below the
+   4.5 sigma design target.
+
+4. Macro
+--------
+
+4.1 Dummy row drew read current for the whole access
+   The 16 dummy cells on DWL had their bit lines tied to VDD, so each cell
+   drew about 120 uA through its access device while DWL was high, 1.9 mA in
+   all, and the first typical run read 30.7 pJ a word. The dummy bit lines
+   now float (``runs/macro_typical-20261225.txt``).
+
+4.2 Read energy over the limit
+   With the working timer, every read is full swing: SE fires about 0.45 ns
+   after DWL, when the bit line has already fallen to near 0 V, and the
+   sense amplifier's large input pair kicks the high bit line down by about
+   0.8 V. The typical run reads 7.79 pJ a word against 6 pJ.
+
+4.3 Kill net charged in every read
+   SE ended the access through a kill input on all 17 word-line drivers,
+   about 170 fF of gate that toggled in every read. SE now takes the rows'
+   enable away ahead of the row gates, and the drivers' kill inputs are tied
+   low. The typical read energy fell from 6.78 to 6.32 pJ.

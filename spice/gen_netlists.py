@@ -59,17 +59,20 @@ def row_decoder():
             out.append(f"xn{name}{k} {high_net} {low_net} {name}{k}N VDD VSS nand2\n")
             out.append(f"xi{name}{k} {name}{k}N {name}{k} VDD VSS inv\n")
 
-    # One inverter on SE, six in parallel on KILL: 16 driver kill gates
-    out.append(section("Kill buffer from SE"))
-    out.append("xkill0 SE KILLN VDD VSS inv\n")
+    # SE ends the access by taking the rows' enable away ahead of the row
+    # gates. Driving a kill input on every word-line driver cost about
+    # 170 fF of gate charge in every read.
+    out.append(section("Row enable, cut by SE"))
+    out.append("xseinv SE SEB VDD VSS inv\n")
+    out.append("xrowen WLEN SEB ROWENN VDD VSS nand2\n")
     for copy in range(6):
-        out.append(f"xkill1_{copy} KILLN KILL VDD VSS inv\n")
+        out.append(f"xrowenb{copy} ROWENN ROWEN VDD VSS inv\n")
 
     out.append(section("Row gates and word-line drivers"))
     for row in range(ROWS):
         pa, pb = row % 4, row // 4
-        out.append(f"xsel{row} PA{pa} PB{pb} WLEN SEL{row}N VDD VSS nand3\n")
-        out.append(f"xdrv{row} SEL{row}N KILL WL{row} VDD VSS wl_driver\n")
+        out.append(f"xsel{row} PA{pa} PB{pb} ROWEN SEL{row}N VDD VSS nand3\n")
+        out.append(f"xdrv{row} SEL{row}N VSS WL{row} VDD VSS wl_driver\n")
 
     # DWL keeps its driver on until WLEN falls, so one read fires SE once
     out.append(section("Dummy word line"))

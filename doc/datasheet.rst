@@ -1,0 +1,167 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst: Segmora 16x16 SRAM macro datasheet
+.. ---------------------------------------------------------------------------
+
+Segmora 256-bit SRAM macro
+==========================
+
+1. Description
+--------------
+
+Segmora is a single-port static RAM of 16 words of 16 bits in SKY130, built
+from 6T cells with nfet_01v8 and pfet_01v8 devices for a 1.8 V supply. Each
+column has a PMOS precharge and equaliser, an NMOS write driver and a
+StrongARM sense amplifier. A 4-to-16 row decoder with 2:4 NAND predecode
+drives the word lines. Sense enable comes from a current-starved stage that
+is started by a dummy word line and biased by a replica of the cell's read
+stack, so the sense time follows the cell current over process and
+temperature. A 3-bit trim code adds up to seven switched loads to that
+stage. Production test chooses the code once per die.
+
+2. Pins
+-------
+
+The macro subcircuit is ``segmora`` in spice/segmora.spice, with the pins
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - A rising edge starts one read or write
+   * - CE
+     - input
+     - Chip enable, active high. Low leaves the word lines and SE low
+   * - WE
+     - input
+     - High writes D, low reads into Q
+   * - A0 to A3
+     - input
+     - Word address, A0 the least significant bit
+   * - D0 to D15
+     - input
+     - Write data
+   * - Q0 to Q15
+     - output
+     - Read data, held until the next read
+   * - TRIM0 to TRIM2
+     - input
+     - Sense-enable delay code, 0 the shortest, static in operation
+   * - VDD, VSS
+     - supply
+     - Core supply and ground
+
+3. Operation
+------------
+
+CE, WE, A and D pass through latches that are transparent while CLK is low
+and DWL is low. The address is therefore decoded before the rising edge.
+While CLK is low the bit lines are precharged and every word line is low.
+
+On the rising edge of CLK the latches close, the precharge turns off
+(PCB rises) and WLEN follows PCB. One word line and the dummy word line
+rise together. In a read, SE rises after the coded delay, the sense
+amplifiers resolve, the output latches capture, and SE pulls the row's word
+line low. In a write, the write drivers pull one line of each pair low while
+the word line is high, and SE stays low. On the falling edge WLEN, the write
+enable and the timer enable fall, and the precharge returns once DWL is low.
+
+The benches run a 10 ns cycle at 50% duty. The table below gives the input
+timing that the benches apply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Run
+   * - Inputs change after the CLK fall
+     - 1.0 ns (macro_typical, trimmed_read)
+     - macro_typical-20261225
+   * - Inputs change after the CLK rise (hold)
+     - 0.5 ns (macro_address)
+     - macro_address-20261225
+
+4. Trim
+-------
+
+The tester works at 1.62 V and 27 C. It steps the code upward from 0, runs
+a march test at each step, and keeps the first passing code plus one guard
+step. A die whose first passing code is 7 has no guard step and is rejected.
+The trimmed_read bench does the same search on a preset array with each
+mismatch sample as one die, then runs the pattern at the corner with the
+chosen code.
+
+5. Characteristics
+------------------
+
+The figures below are ngspice runs of the schematic with estimated wire
+loads. None is extracted yet, because no layout is drawn. The run named
+in each row is recorded in runs/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Limit
+     - Figure
+     - Run
+   * - Correct bits, checkerboard and inverse
+     - tt, 1.8 V, 27 C, TRIM 3
+     - 512
+     - 512
+     - macro_typical-20261225
+   * - Correct bits, a different word in each row
+     - tt, inputs 0.5 ns after CLK rises
+     - 256
+     - 256
+     - macro_address-20261225
+   * - Read access, CLK to Q
+     - tt, TRIM 3
+     - 4.5 ns
+     - 1.57 ns
+     - macro_typical-20261225
+   * - Read energy per word
+     - tt, 27 C
+     - 6 pJ
+     - 7.79 pJ (not met)
+     - macro_typical-20261225
+   * - Sense-amplifier offset sigma
+     - every corner, 30 samples
+     - 12 mV
+     - 7.06 mV worst (sf)
+     - column_sense_offset-20261225
+   * - Read SNM, mean less 3 sigma
+     - every corner, 40 samples
+     - 60 mV
+     - 127.2 mV worst (sf)
+     - cell_snm-20261225
+   * - Write, word line to 10% of the rail
+     - ss, 1.62 V, -40 C, 30 samples
+     - 1 ns
+     - 0.334 ns worst
+     - column_cell_write-20261225
+   * - Split added by one trim step, least
+     - ss
+     - 3 sigma of offset
+     - 43.4 mV
+     - timer_trim_step-20261225
+   * - Array leakage
+     - ff, 1.98 V, 85 C
+     - 250 nA (stretch)
+     - 23.7 nA
+     - cell_array_leakage-20261225
+
+6. Limitations
+--------------
+
+The read energy is above its limit, because every read swings the bit
+lines fully before SE fires. The split at code 0 is far above the offset,
+so every die passes at code 0 and the trim chooses code 1. The column is
+not drawn yet, and the error model and the self-test controller are not
+built. signoff/pending lists each open item with its reason.

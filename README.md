@@ -1,0 +1,128 @@
+# Segmora
+
+Segmora is a 256-bit single-port 6T SRAM hard macro, 16 words of 16 bits,
+for the scratchpad of a SKY130 microcontroller. It is built from nfet_01v8
+and pfet_01v8 for a 1.8 V supply (1.62 to 1.98 V, -40 to 85 C). An access
+starts on the rising edge of CLK. Sense enable (SE) comes from a
+current-starved delay stage that is started by a dummy word line (DWL) and
+biased from a replica of the bit cell's read stack, so its delay follows the
+cell current. A 3-bit code on the TRIM pins adds switched loads to the
+starved stage, and production test sets that code once per die at 1.62 V
+and 27 C.
+
+The block diagram below shows one access.
+
+```
+ CLK CE WE A[3:0] D[15:0]                                 TRIM[2:0]
+  |   |  |    |      |                                        |
++-v---v--v----v------v--+  WLEN   +--------------+  WL[15:0]  |
+| ctrl                  |-------->| row_decoder  |------+     |
+| latches held by CLK   |  PCB    | 2:4 predecode|  DWL |     |
+| or DWL, PCB, WLEN,    |--+      | nand3, NOR   |--+   |     |
+| WEN, read enable      |  |      | drivers, kill|  |   |     |
++---------+-------------+  |      +--------------+  |   |     |
+          | WEN, DIN[15:0] |           ^ SE         |   |     |
+          |                |           |      +-----v---+--+  |
+          |                |           +------| se_timer   |<-+
+          |                |                  | replica    |
+          |                |                  | bias, one  |
+          |                |                  | starved    |
+          |                |                  | stage, 7   |
+          |                |                  | trim loads |
+          |                |                  +-----+------+
+          |                |                        | SE
++---------v----------------v------------------------v------+
+| 16 x sram_column: 16 bitcell, precharge, write_driver,   |
+|                   StrongARM sense_amp                    |
++---------------------------+------------------------------+
+                            | SAQ, SAQB [15:0]
+                     +------v------+
+                     | dout_latch  |----> Q[15:0]
+                     +-------------+
+```
+
+The datasheet is doc/datasheet.rst. Design failures met on the way are in
+doc/failures.rst, and the review findings with their tests in
+doc/design_review.rst.
+
+## 1. Results
+
+Every figure below is from ngspice on the transistor-level schematic with
+estimated wire loads. No layout is drawn yet, so no figure is extracted.
+The run that made each figure is named in the last column (files in runs/).
+
+| Row | Limit | Figure | Corners | Run |
+|---|---|---|---|---|
+| function_typical | 512 of 512 bits | 512 | tt | macro_typical-20261225 |
+| address_typical (own) | 256 of 256 bits | 256 | tt | macro_address-20261225 |
+| sense_once_per_read (own) | 1 SE pulse a read | 1 | tt | macro_typical-20261225 |
+| read_energy | at most 6 pJ | 7.79 pJ, missed | tt | macro_typical-20261225 |
+| sense_offset_sigma | at most 12 mV | 6.26 to 7.06 mV | all five, 30 samples | column_sense_offset-20261225 |
+| read_snm | mean - 3 sigma at least 60 mV | 127.2 mV (sf) | all five, 40 samples | cell_snm-20261225 |
+| write_time | at most 1 ns | 0.334 ns | ss, 30 samples | column_cell_write-20261225 |
+| trim_step | at least 3 sigma (goal) | 43.4 mV, 6.1 sigma | ss | timer_trim_step-20261225 |
+| array_leakage (stretch) | at most 250 nA | 23.7 nA | ff, 85 C | cell_array_leakage-20261225 |
+
+Rows that are not met or not built yet are listed in signoff/pending with
+their reasons. CI prints that list.
+
+## 2. Use
+
+The main job writes and reads the checkerboard and its inverse through the
+whole macro at the typical corner:
+
+    make main
+
+The tests of the project's own scripts (pattern checker, trim search,
+read SNM, leakage deck, sizing sweep helpers):
+
+    make test
+
+Other targets: `make cells` netlists the xschem leaves, `make netlists`
+types out the regular netlists and macro decks from their scripts,
+`make sim BENCH=cell_snm CORNER=ss` runs one bench at one corner,
+`make signoff` runs the whole sign-off, and `make sweeps` runs the bit-cell
+sizing sweep (outside CI, recorded in runs/).
+
+## 3. Sign-off
+
+The project needs the `signoff` command, which is installed on the
+project's machines and is not part of this repository. `signoff run
+signoff/segmora.toml` simulates every bench at the corners of the locked
+specification table (signoff/segmora.limits.toml, an equal copy of the
+locked file) and judges each row. Only a last line of SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed stands in
+signoff/pending.
+
+The project also needs ngspice, xschem and the sky130A PDK under
+PDK_ROOT, and Python 3 with numpy and scipy (pytest for the tests,
+matplotlib for the sweep's plot). .ci/run installs the Python packages.
+
+## 4. Benches and CPU time
+
+The table below gives the CPU time of one run of each bench, as measured.
+
+| Bench | Form | Runs in sign-off | CPU a run | Budget |
+|---|---|---|---|---|
+| macro_typical | deck, TRIM 3 | tt | 11.0 min | 8 min |
+| macro_address | deck, TRIM 3 | tt | 5.4 min | none |
+| trimmed_read | command | 5 corners, 2 samples | to be measured | 15 min |
+| sense_offset | deck, bisection | 5 corners, 30 samples | 5 to 6 s | 10 s |
+| cell_snm | deck and post script | 5 corners, 40 samples | 0.7 s | 5 s |
+| cell_write | deck | ss, 30 samples | 2 s | 10 s |
+| trim_step | deck, codes 0 to 7 | ss | 61 s | 1 min |
+| array_leakage | deck, transient | ff at 85 C | 5 s | 1 min |
+
+## 5. Repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | xschem leaf cells |
+| spice/ | hand-written blocks, and the row decoder and macro typed out by gen_netlists.py |
+| benches/ | ngspice decks and the trim search command bench |
+| scripts/ | measurement scripts and deck writers |
+| sweeps/ | the bit-cell sizing sweep |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| tests/ | tests of the scripts, test inputs and planted faults |
+| doc/ | datasheet, review, failures, sizing table and plot |
+| runs/ | records of recorded runs |
