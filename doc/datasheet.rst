@@ -121,21 +121,26 @@ in each row is recorded in runs/.
      - 256
      - 256
      - macro_address-20261225
-   * - Read access, CLK to Q
-     - tt, TRIM 3
+   * - Read access, CLK to Q, trimmed
+     - tt, ss, sf, fs, 2 dies each
      - 4.5 ns
-     - 1.57 ns
-     - macro_typical-20261225
+     - 2.29 ns worst (ss)
+     - signoff-20261225
+   * - Bit-line split at SE, trimmed
+     - tt, ss, sf, fs, 2 dies each
+     - 4 sigma of offset
+     - 265 mV least (fs)
+     - signoff-20261225
    * - Read energy per word
      - tt, 27 C
      - 6 pJ
-     - 7.79 pJ (not met)
-     - macro_typical-20261225
+     - 6.32 pJ (not met)
+     - signoff-20261225
    * - Sense-amplifier offset sigma
      - every corner, 30 samples
      - 12 mV
-     - 7.06 mV worst (sf)
-     - column_sense_offset-20261225
+     - 8.05 mV worst (sf)
+     - signoff-20261225
    * - Read SNM, mean less 3 sigma
      - every corner, 40 samples
      - 60 mV
@@ -149,8 +154,8 @@ in each row is recorded in runs/.
    * - Split added by one trim step, least
      - ss
      - 3 sigma of offset
-     - 43.4 mV
-     - timer_trim_step-20261225
+     - 35.7 mV (4.43 sigma)
+     - signoff-20261225
    * - Array leakage
      - ff, 1.98 V, 85 C
      - 250 nA (stretch)
@@ -160,8 +165,9 @@ in each row is recorded in runs/.
 6. Limitations
 --------------
 
-The read energy is above its limit, because every read swings the bit
-lines fully before SE fires. The split at code 0 is far above the offset,
+The read energy is above its limit, because every read swings the falling
+bit line fully before SE fires. The trimmed pattern at ff did not finish
+within the bench's time limit in the recorded run, so no ff figure is given. The split at code 0 is far above the offset,
 so every die passes at code 0 and the trim chooses code 1. The column is
 not drawn yet, and the error model and the self-test controller are not
 built. signoff/pending lists each open item with its reason.

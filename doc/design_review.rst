@@ -32,10 +32,12 @@ The first eight findings came from the review of the plan.
        that the split at one code drops by at most 15% from the trim
        condition to any corner.
      - Rows trim_step (goal trim_step_over_offset) and bitline_split (goal
-       split_over_offset). trim_step at ss gives 43.4 mV a step, 6.2 sigma
-       of the 7.06 mV worst offset sigma (``runs/timer_trim_step-20261225.txt``,
-       ``runs/column_sense_offset-20261225.txt``). Per process, the split
-       falls by at most 9.9% (sf) from 1.62 V and 27 C to the corner. The
+       split_over_offset). trim_step at ss gives 35.7 mV a step, 4.43 sigma
+       of the 8.05 mV worst offset sigma, and the least trimmed split is
+       265 mV (``runs/signoff-20261225.txt``). The 4.5 sigma target is
+       missed by a little. Per process, the split fell by at most 9.9% (sf)
+       from 1.62 V and 27 C to the corner in the first timer
+       (``runs/timer_trim_step-20261225.txt``). The
        recorded 20-die sweep is not run yet (open, listed).
    * - 2
      - Address reaching the row gates after WLEN at ss makes a read of word
@@ -61,16 +63,18 @@ The first eight findings came from the review of the plan.
      - Design target of at most 2 sigma of split at code 0 on the typical
        process at the trim condition.
      - trim_step prints the split at every code. At tt and 1.62 V the split
-       at code 0 is 739 mV, because the cell reads at about 120 uA and the
-       DWL-to-SE path is about 0.23 ns (open, listed). No DWL lead is built
-       yet.
+       at code 0 was 739 mV with the first timer, and 1056 mV at ss with the
+       present one, because the cell reads at about 120 uA. Every trimmed
+       die passes at code 0 (open, listed). DWL now leads the rows by the
+       two gates of the SE cut, which is not enough to compensate.
    * - 5
      - The macro benches were over their CPU budget.
      - serious
      - The trim search reads a preset array and bisects at most four codes.
        Decks set a maximum step and save only what their figures need.
      - The CPU of each bench is recorded in the README. macro_typical takes
-       11 CPU minutes against 8 budgeted (within its 16-minute limit).
+       8.9 CPU minutes (8 budgeted). A trimmed die takes about 20 CPU
+       minutes, 36 at ff, so the whole run is over budget (open, listed).
    * - 6
      - A read at the boundary of two passes gives no Q edge, so a read that
        never fired SE scores correct.
@@ -84,10 +88,10 @@ The first eight findings came from the review of the plan.
        doubles.
      - minor
      - SE pulls the row drivers low through the decoder's kill buffer.
-     - read_energy and bl_swing_mv of macro_typical. The word line falls
-       about 0.35 ns after SE, but SE itself comes when the bit line is near
-       0 V, so the swing is 1.81 V and read_energy is missed (7.79 pJ, open,
-       listed).
+     - read_energy and bl_swing_mv of macro_typical. SE now takes the
+       rows' enable away ahead of the row gates. SE itself comes when the
+       falling bit line is near 0 V, so the swing is 1.82 V and read_energy
+       is missed (6.32 pJ, open, listed).
    * - 8
      - 1 nA a cell over 256 cells is above the 250 nA stretch limit.
      - minor
@@ -132,7 +136,7 @@ The three cases below came from a second reading of the plan.
        CLK falls.
      - serious
      - The DWL driver has its kill input tied low, so DWL follows WLEN. SE
-       pulls only the 16 row drivers low.
+       ends only the 16 rows, by cutting their enable.
      - Rows sense_once_per_read, sense_in_every_read and no_sense_in_writes
        (SE edges counted in every cycle of macro_typical, which gives one a
        read and none in writes). Only the 5 ns CLK-high time of the benches

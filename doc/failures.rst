@@ -131,3 +131,10 @@ what was changed. Run records are in ``runs/``.
    about 170 fF of gate that toggled in every read. SE now takes the rows'
    enable away ahead of the row gates, and the drivers' kill inputs are tied
    low. The typical read energy fell from 6.78 to 6.32 pJ.
+
+4.4 Trimmed pattern at ff ran past the time limit
+   Both ff dies of trimmed_read were stopped at the bench's 30-minute limit
+   in the first whole sign-off. At ff (1.98 V, -40 C) the macro needs about
+   9 Newton iterations a time point against 5.6 at tt, so the pattern run
+   costs nearly twice as much. The limit was raised to 60 minutes and the
+   CPU budget is listed as exceeded (``runs/signoff-20261225.txt``).

@@ -53,15 +53,18 @@ The run that made each figure is named in the last column (files in runs/).
 
 | Row | Limit | Figure | Corners | Run |
 |---|---|---|---|---|
-| function_typical | 512 of 512 bits | 512 | tt | macro_typical-20261225 |
-| address_typical (own) | 256 of 256 bits | 256 | tt | macro_address-20261225 |
-| sense_once_per_read (own) | 1 SE pulse a read | 1 | tt | macro_typical-20261225 |
-| read_energy | at most 6 pJ | 7.79 pJ, missed | tt | macro_typical-20261225 |
-| sense_offset_sigma | at most 12 mV | 6.26 to 7.06 mV | all five, 30 samples | column_sense_offset-20261225 |
-| read_snm | mean - 3 sigma at least 60 mV | 127.2 mV (sf) | all five, 40 samples | cell_snm-20261225 |
-| write_time | at most 1 ns | 0.334 ns | ss, 30 samples | column_cell_write-20261225 |
-| trim_step | at least 3 sigma (goal) | 43.4 mV, 6.1 sigma | ss | timer_trim_step-20261225 |
-| array_leakage (stretch) | at most 250 nA | 23.7 nA | ff, 85 C | cell_array_leakage-20261225 |
+| function_typical | 512 of 512 bits | 512 | tt | signoff-20261225 |
+| function_corners | 512 of 512 bits | 512 in each of 8 dies | tt, ss, sf, fs (ff timed out) | signoff-20261225 |
+| read_access | at most 4.5 ns | 2.29 ns worst (ss) | tt, ss, sf, fs | signoff-20261225 |
+| bitline_split | at least 4 sigma (goal) | 265 mV least (fs), 33 sigma | tt, ss, sf, fs | signoff-20261225 |
+| sense_offset_sigma | at most 12 mV | 7.08 to 8.05 mV | all five, 30 samples | signoff-20261225 |
+| read_snm | mean - 3 sigma at least 60 mV | 127.2 mV (sf) | all five, 40 samples | signoff-20261225 |
+| write_time | at most 1 ns | 0.333 ns | ss, 30 samples | signoff-20261225 |
+| trim_step | at least 3 sigma (goal) | 35.7 mV, 4.43 sigma | ss | signoff-20261225 |
+| read_energy | at most 6 pJ | 6.32 pJ, missed | tt | signoff-20261225 |
+| array_leakage (stretch) | at most 250 nA | 23.7 nA | ff, 85 C | signoff-20261225 |
+| address_typical (own) | 256 of 256 bits | 256 | tt | signoff-20261225 |
+| sense_once_per_read (own) | 1 SE pulse a read | 1, and none in writes | tt | signoff-20261225 |
 
 Rows that are not met or not built yet are listed in signoff/pending with
 their reasons. CI prints that list.
@@ -100,13 +103,15 @@ matplotlib for the sweep's plot). .ci/run installs the Python packages.
 
 ## 4. Benches and CPU time
 
-The table below gives the CPU time of one run of each bench, as measured.
+The table below gives the CPU time of one run of each bench, as measured
+(runs/signoff-20261225.txt and the bench records). The whole sign-off is
+near 270 CPU minutes, over its 240-minute budget, and is listed as open.
 
 | Bench | Form | Runs in sign-off | CPU a run | Budget |
 |---|---|---|---|---|
-| macro_typical | deck, TRIM 3 | tt | 11.0 min | 8 min |
+| macro_typical | deck, TRIM 3 | tt | 8.9 min | 8 min |
 | macro_address | deck, TRIM 3 | tt | 5.4 min | none |
-| trimmed_read | command | 5 corners, 2 samples | to be measured | 15 min |
+| trimmed_read | command | 5 corners, 2 samples | about 20 min (tt, ss, sf, fs), about 36 min (ff) | 15 min, over |
 | sense_offset | deck, bisection | 5 corners, 30 samples | 5 to 6 s | 10 s |
 | cell_snm | deck and post script | 5 corners, 40 samples | 0.7 s | 5 s |
 | cell_write | deck | ss, 30 samples | 2 s | 10 s |
