@@ -73,8 +73,8 @@ The first eight findings came from the review of the plan.
      - The trim search reads a preset array and bisects at most four codes.
        Decks set a maximum step and save only what their figures need.
      - The CPU of each bench is recorded in the README. macro_typical takes
-       8.9 CPU minutes (8 budgeted). A trimmed die takes about 20 CPU
-       minutes, 36 at ff, so the whole run is over budget (open, listed).
+       8.9 CPU minutes (8 budgeted). A trimmed die takes 22 to 24 CPU
+       minutes, 38 at ff, so the whole run is over budget (open, listed).
    * - 6
      - A read at the boundary of two passes gives no Q edge, so a read that
        never fired SE scores correct.

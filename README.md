@@ -54,9 +54,9 @@ The run that made each figure is named in the last column (files in runs/).
 | Row | Limit | Figure | Corners | Run |
 |---|---|---|---|---|
 | function_typical | 512 of 512 bits | 512 | tt | signoff-20261225 |
-| function_corners | 512 of 512 bits | 512 in each of 8 dies | tt, ss, sf, fs (ff timed out) | signoff-20261225 |
-| read_access | at most 4.5 ns | 2.29 ns worst (ss) | tt, ss, sf, fs | signoff-20261225 |
-| bitline_split | at least 4 sigma (goal) | 265 mV least (fs), 33 sigma | tt, ss, sf, fs | signoff-20261225 |
+| function_corners | 512 of 512 bits | 512 in each of 10 dies | all five, 2 dies each | signoff-20261225 |
+| read_access | at most 4.5 ns | 2.29 ns worst (ss) | all five, 2 dies each | signoff-20261225 |
+| bitline_split | at least 4 sigma (goal) | 265 mV least (fs), 32.9 sigma | all five, 2 dies each | signoff-20261225 |
 | sense_offset_sigma | at most 12 mV | 7.08 to 8.05 mV | all five, 30 samples | signoff-20261225 |
 | read_snm | mean - 3 sigma at least 60 mV | 127.2 mV (sf) | all five, 40 samples | signoff-20261225 |
 | write_time | at most 1 ns | 0.333 ns | ss, 30 samples | signoff-20261225 |
@@ -105,13 +105,14 @@ matplotlib for the sweep's plot). .ci/run installs the Python packages.
 
 The table below gives the CPU time of one run of each bench, as measured
 (runs/signoff-20261225.txt and the bench records). The whole sign-off is
-near 270 CPU minutes, over its 240-minute budget, and is listed as open.
+about 300 CPU minutes (49 minutes on 8 cores), over its 240-minute budget,
+and is listed as open.
 
 | Bench | Form | Runs in sign-off | CPU a run | Budget |
 |---|---|---|---|---|
 | macro_typical | deck, TRIM 3 | tt | 8.9 min | 8 min |
 | macro_address | deck, TRIM 3 | tt | 5.4 min | none |
-| trimmed_read | command | 5 corners, 2 samples | about 20 min (tt, ss, sf, fs), about 36 min (ff) | 15 min, over |
+| trimmed_read | command | 5 corners, 2 samples | 22 to 24 min (tt, ss, sf, fs), 38 min (ff) | 15 min, over |
 | sense_offset | deck, bisection | 5 corners, 30 samples | 5 to 6 s | 10 s |
 | cell_snm | deck and post script | 5 corners, 40 samples | 0.7 s | 5 s |
 | cell_write | deck | ss, 30 samples | 2 s | 10 s |
