@@ -149,8 +149,8 @@ in each row is recorded in runs/.
    * - Write, word line to 10% of the rail
      - ss, 1.62 V, -40 C, 30 samples
      - 1 ns
-     - 0.334 ns worst
-     - column_cell_write-20261225
+     - 0.333 ns worst
+     - signoff-20261225
    * - Split added by one trim step, least
      - ss
      - 3 sigma of offset
