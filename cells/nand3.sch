@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {nand3.sch: row select gate, predecoded lines and WLEN} -260 -260 0 0 0.3 0.3 {}
+T {nand3.sch: row select gate, predecoded lines and row enable} -260 -260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MPA L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 120 -60 0 0 {name=MPB L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 240 -60 0 0 {name=MPC L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -12,7 +12,7 @@ T {pull-up ends the word line: drives the driver input fast} 280 -80 0 0 0.2 0.2
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MNC L=0.15 W=1.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MNB L=0.15 W=1.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MNA L=0.15 W=1.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {stack of three; C (WLEN) nearest the output, last to arrive} 40 100 0 0 0.2 0.2 {}
+T {stack of three; C (row enable) nearest the output, last to arrive} 40 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 -60 0 0 {name=l1 lab=A}
 C {lab_pin.sym} 100 -60 0 0 {name=l2 lab=B}
 C {lab_pin.sym} 220 -60 0 0 {name=l3 lab=C}

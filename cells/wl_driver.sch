@@ -10,7 +10,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MPA L=0.15 W=6 nf=2 mult=1 model=
 T {series pair: 3 um effective for a WL rise under 0.15 ns into 16 cells} 40 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MNA L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 120 60 0 0 {name=MNK L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {KILL is tied low in the macro and serves benches} 160 40 0 0 0.2 0.2 {}
+T {1.5 um each, near the drive of the PMOS pair. KILL is tied low in the macro and serves benches} 160 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 -160 0 0 {name=l1 lab=KILL}
 C {lab_pin.sym} -20 -60 0 0 {name=l2 lab=AN}
 C {lab_pin.sym} -20 60 0 0 {name=l3 lab=AN}

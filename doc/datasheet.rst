@@ -63,12 +63,14 @@ and DWL is low. The address is therefore decoded before the rising edge.
 While CLK is low the bit lines are precharged and every word line is low.
 
 On the rising edge of CLK the latches close, the precharge turns off
-(PCB rises) and WLEN follows PCB. One word line and the dummy word line
-rise together. In a read, SE rises after the coded delay, the sense
-amplifiers resolve, the output latches capture, and SE pulls the row's word
-line low. In a write, the write drivers pull one line of each pair low while
-the word line is high, and SE stays low. On the falling edge WLEN, the write
-enable and the timer enable fall, and the precharge returns once DWL is low.
+(PCB rises) and WLEN follows PCB. The dummy word line rises first, and the
+selected word line follows two gates later through the row enable. In a
+read, SE rises after the coded delay, the sense amplifiers resolve, the
+output latches capture, and SE takes the row enable away, so the word line
+falls. In a write, the write drivers pull one line of each pair low while
+the word line is high, and SE stays low. On the falling edge WLEN, the
+write enable and the timer enable fall, and the precharge returns once DWL
+is low.
 
 The benches run a 10 ns cycle at 50% duty. The table below gives the input
 timing that the benches apply.

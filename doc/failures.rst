@@ -138,3 +138,10 @@ what was changed. Run records are in ``runs/``.
    9 Newton iterations a time point against 5.6 at tt, so the pattern run
    costs nearly twice as much. The limit was raised to 60 minutes and the
    CPU budget is listed as exceeded (``runs/signoff-20261225.txt``).
+
+4.5 Trim search over its CPU budget
+   The first trim search bisected codes 0 to 7 from code 4, so a die that
+   passes at every code ran four codes, eight preset reads and about 28 CPU
+   minutes before the pattern. Code 0 is now tried first, as the tester
+   does, and the bisection runs only when it fails
+   (``runs/trimmed_read-20261225.txt``).

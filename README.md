@@ -19,7 +19,7 @@ The block diagram below shows one access.
 | ctrl                  |-------->| row_decoder  |------+     |
 | latches held by CLK   |  PCB    | 2:4 predecode|  DWL |     |
 | or DWL, PCB, WLEN,    |--+      | nand3, NOR   |--+   |     |
-| WEN, read enable      |  |      | drivers, kill|  |   |     |
+| WEN, read enable      |  |      | SE ends rows |  |   |     |
 +---------+-------------+  |      +--------------+  |   |     |
           | WEN, DIN[15:0] |           ^ SE         |   |     |
           |                |           |      +-----v---+--+  |
