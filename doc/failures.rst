@@ -145,3 +145,12 @@ what was changed. Run records are in ``runs/``.
    minutes before the pattern. Code 0 is now tried first, as the tester
    does, and the bisection runs only when it fails
    (``runs/trimmed_read-20261225.txt``).
+
+4.6 Whole sign-off over its CPU budget
+   The macro decks ran on ngspice's default Sparse 1.3 solver, which spent
+   as long on the 18234 equations of the macro as on device evaluation. The
+   whole sign-off took about 300 CPU minutes. The macro decks now set
+   ``.option klu``, which halves a macro run and leaves access and split at
+   ff unchanged, and the trimmed_read limit is back at 30 minutes
+   (``runs/solver-20261225.txt``). Device bypass was tried as well and
+   dropped, because it moved the access time by up to 57 ps.

@@ -53,6 +53,10 @@ def deck(title, sequence, trim, saves, data_file, after_rise_ns=None, preset=Non
     for path in includes or [f"$ROOT/spice/{name}.spice" for name in BLOCK_FILES]:
         lines.append(f".include {path}")
 
+    # KLU halves the run time of a macro deck, whose 18000 equations make the
+    # solve as costly as the device evaluation.
+    lines += ["", "* solver", ".option klu"]
+
     lines += ["", "* supplies: the macro's own, and one for bench drivers and loads",
               "vmacro vdd_m 0 {vdd}", "vbench vdd_b 0 {vdd}", ""]
 
