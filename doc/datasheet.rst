@@ -126,23 +126,23 @@ in each row is recorded in runs/.
    * - Read access, CLK to Q, trimmed
      - every corner, 2 dies each
      - 4.5 ns
-     - 2.29 ns worst (ss)
-     - signoff-20261225
+     - 2.32 ns worst (ss)
+     - signoff-klu-20261225
    * - Bit-line split at SE, trimmed
      - every corner, 2 dies each
      - 4 sigma of offset
      - 265 mV least (fs)
-     - signoff-20261225
+     - signoff-klu-20261225
    * - Read energy per word
      - tt, 27 C
      - 6 pJ
      - 6.32 pJ (not met)
-     - signoff-20261225
+     - signoff-klu-20261225
    * - Sense-amplifier offset sigma
      - every corner, 30 samples
      - 12 mV
      - 8.05 mV worst (sf)
-     - signoff-20261225
+     - signoff-klu-20261225
    * - Read SNM, mean less 3 sigma
      - every corner, 40 samples
      - 60 mV
@@ -152,12 +152,12 @@ in each row is recorded in runs/.
      - ss, 1.62 V, -40 C, 30 samples
      - 1 ns
      - 0.333 ns worst
-     - signoff-20261225
+     - signoff-klu-20261225
    * - Split added by one trim step, least
      - ss
      - 3 sigma of offset
      - 35.7 mV (4.43 sigma)
-     - signoff-20261225
+     - signoff-klu-20261225
    * - Array leakage
      - ff, 1.98 V, 85 C
      - 250 nA (stretch)

@@ -71,10 +71,12 @@ The first eight findings came from the review of the plan.
      - The macro benches were over their CPU budget.
      - serious
      - The trim search reads a preset array and bisects at most four codes.
-       Decks set a maximum step and save only what their figures need.
-     - The CPU of each bench is recorded in the README. macro_typical takes
-       8.9 CPU minutes (8 budgeted). A trimmed die takes 22 to 24 CPU
-       minutes, 38 at ff, so the whole run is over budget (open, listed).
+       Decks set a maximum step and save only what their figures need, and
+       the macro decks use the KLU solver.
+     - The CPU of each bench is recorded in the README, and .ci/run prints
+       its own. The clean-clone CI run took 171 CPU minutes. macro_typical
+       takes 6.6 minutes (8 budgeted), and a trimmed die 11 to 16, 20 at ff
+       (15 budgeted) (``runs/signoff-klu-20261225.txt``).
    * - 6
      - A read at the boundary of two passes gives no Q edge, so a read that
        never fired SE scores correct.

@@ -153,4 +153,6 @@ what was changed. Run records are in ``runs/``.
    ``.option klu``, which halves a macro run and leaves access and split at
    ff unchanged, and the trimmed_read limit is back at 30 minutes
    (``runs/solver-20261225.txt``). Device bypass was tried as well and
-   dropped, because it moved the access time by up to 57 ps.
+   dropped, because it moved the access time by up to 57 ps. The
+   clean-clone CI run then took 171 CPU minutes
+   (``runs/signoff-klu-20261225.txt``).
