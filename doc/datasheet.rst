@@ -72,8 +72,11 @@ the word line is high, and SE stays low. On the falling edge WLEN, the
 write enable and the timer enable fall, and the precharge returns once DWL
 is low.
 
-The benches run a 10 ns cycle at 50% duty. The table below gives the input
-timing that the benches apply.
+SE fires once per read however long CLK stays high. It stays high until DWL
+falls after the CLK fall, and Q holds until the next read.
+
+The benches run a 10 ns cycle at 50% duty, and one run holds CLK high for
+50 ns. The table below gives the input timing that the benches apply.
 
 .. list-table::
    :header-rows: 1
@@ -87,6 +90,9 @@ timing that the benches apply.
    * - Inputs change after the CLK rise (hold)
      - 0.5 ns (macro_address)
      - macro_address-20261225
+   * - CLK high time, one SE pulse a read and 48 of 48 bits
+     - 49.9 ns at a 100 ns period (macro_long_clock)
+     - macro_long_clock-20261225
 
 4. Trim
 -------

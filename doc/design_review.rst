@@ -141,5 +141,8 @@ The three cases below came from a second reading of the plan.
        ends only the 16 rows, by cutting their enable.
      - Rows sense_once_per_read, sense_in_every_read and no_sense_in_writes
        (SE edges counted in every cycle of macro_typical, which gives one a
-       read and none in writes). Only the 5 ns CLK-high time of the benches
-       is run.
+       read and none in writes). macro_long_clock holds CLK high for 50 ns
+       (a 10 MHz clock) over two writes and three reads, and its rows
+       long_clock_bits, sense_once_long_clock, sense_every_read_long_clock
+       and no_sense_in_long_writes give 48 correct bits, one SE pulse a read
+       and none in writes (``runs/macro_long_clock-20261225.txt``).

@@ -18,7 +18,12 @@ import numpy as np
 
 import pattern
 
-SEQUENCES = {"march": pattern.march, "address": pattern.address_pass}
+# name: access sequence and its clock period, ns
+SEQUENCES = {
+    "march":      (pattern.march,        pattern.CYCLE_NS),
+    "address":    (pattern.address_pass, pattern.CYCLE_NS),
+    "long_clock": (pattern.long_clock,   pattern.LONG_CYCLE_NS),
+}
 SAMPLE_BEFORE_RISE_NS = 0.5
 NS = 1e-9
 
@@ -84,7 +89,7 @@ def integrate(y, x):
     return float(np.sum((y[1:] + y[:-1]) * np.diff(x)) / 2)
 
 
-def score(data, sequence, vdd, first_cycle=0):
+def score(data, sequence, vdd, first_cycle=0, cycle_ns=pattern.CYCLE_NS):
     """Figures of one sequence that starts at first_cycle."""
     time = column(data, "time")
     clock = column(data, "v(clk)")
@@ -101,8 +106,8 @@ def score(data, sequence, vdd, first_cycle=0):
     previous = None
     for offset, access in enumerate(sequence):
         cycle = first_cycle + offset
-        rise = pattern.rise_time(cycle) * NS
-        end = rise + pattern.CYCLE_NS * NS
+        rise = pattern.rise_time(cycle, cycle_ns) * NS
+        end = rise + cycle_ns * NS
         if end > time[-1] * (1 + 1e-9):
             raise CheckError(f"the data stops at {time[-1] / NS:.2f} ns, before cycle {cycle} ends")
 
@@ -148,7 +153,7 @@ def score(data, sequence, vdd, first_cycle=0):
     }
 
 
-def bit_line_swing(data, sequence, vdd, first_cycle=0):
+def bit_line_swing(data, sequence, vdd, first_cycle=0, cycle_ns=pattern.CYCLE_NS):
     """Largest bit-line drop of column 0 in a read, mV."""
     time = column(data, "time")
     lines = [column(data, "v(xdut.bl0)"), column(data, "v(xdut.blb0)")]
@@ -156,14 +161,14 @@ def bit_line_swing(data, sequence, vdd, first_cycle=0):
     for offset, access in enumerate(sequence):
         if access.write:
             continue
-        rise = pattern.rise_time(first_cycle + offset) * NS
-        window = (time >= rise) & (time <= rise + pattern.CYCLE_NS / 2 * NS)
+        rise = pattern.rise_time(first_cycle + offset, cycle_ns) * NS
+        window = (time >= rise) & (time <= rise + cycle_ns / 2 * NS)
         for wave in lines:
             worst = max(worst, vdd - float(wave[window].min()))
     return worst * 1e3
 
 
-def split_at_sense(data, sequence, vdd, first_cycle=0):
+def split_at_sense(data, sequence, vdd, first_cycle=0, cycle_ns=pattern.CYCLE_NS):
     """Least bit-line split at SE over all columns and reads, mV.
 
     Signed toward the stored data, so a split of the wrong sign is negative.
@@ -177,8 +182,8 @@ def split_at_sense(data, sequence, vdd, first_cycle=0):
     for offset, access in enumerate(sequence):
         if access.write:
             continue
-        rise = pattern.rise_time(first_cycle + offset) * NS
-        edges = crossings(time, sense, vdd / 2, rise, rise + pattern.CYCLE_NS / 2 * NS, rising=True)
+        rise = pattern.rise_time(first_cycle + offset, cycle_ns) * NS
+        edges = crossings(time, sense, vdd / 2, rise, rise + cycle_ns / 2 * NS, rising=True)
         if not edges:
             raise CheckError(f"no SE edge in the read at {rise / NS:.2f} ns")
         for bit in range(pattern.BITS):
@@ -194,17 +199,21 @@ def report(data, names, vdd):
     """Printed lines for the sequences run back to back."""
     lines = []
     first = 0
+    unknown = [name for name in names if name not in SEQUENCES]
+    if unknown:
+        raise CheckError(f"unknown sequence {unknown[0]}")
+    if len({SEQUENCES[name][1] for name in names}) > 1:
+        raise CheckError("sequences run back to back must share one clock period")
     for name in names:
-        if name not in SEQUENCES:
-            raise CheckError(f"unknown sequence {name}")
-        sequence = SEQUENCES[name]()
-        figures = score(data, sequence, vdd, first)
+        make, cycle_ns = SEQUENCES[name]
+        sequence = make()
+        figures = score(data, sequence, vdd, first, cycle_ns)
         if name == "march":
             lines.append(f"correct_bits = {figures['bits']}")
             lines.append(f"access_ns = {figures['access_ns']:.4f}")
             lines.append(f"energy_pj = {figures['energy_pj']:.4f}")
             if "v(xdut.bl0)" in data:
-                lines.append(f"bl_swing_mv = {bit_line_swing(data, sequence, vdd, first):.1f}")
+                lines.append(f"bl_swing_mv = {bit_line_swing(data, sequence, vdd, first, cycle_ns):.1f}")
         else:
             lines.append(f"{name}_bits = {figures['bits']}")
         if figures["se_read_min"] is not None:

@@ -22,25 +22,25 @@ def pin_levels(sequence):
     return levels
 
 
-def pwl(levels, after_rise_ns):
+def pwl(levels, after_rise_ns, cycle_ns=pattern.CYCLE_NS):
     """PWL points of one pin; it starts at its first level."""
     volts = "{vdd}"
     points = [(0.0, levels[0])]
     for cycle in range(1, len(levels)):
         if levels[cycle] != levels[cycle - 1]:
-            start = pattern.input_time(cycle, after_rise_ns)
+            start = pattern.input_time(cycle, after_rise_ns, cycle_ns)
             points.append((start, levels[cycle - 1]))
             points.append((start + pattern.EDGE_NS, levels[cycle]))
     text = " ".join(f"{t:.3f}n {volts if v else 0}" for t, v in points)
     return f"pwl({text})"
 
 
-def stop_time(sequence):
-    return pattern.rise_time(len(sequence))
+def stop_time(sequence, cycle_ns=pattern.CYCLE_NS):
+    return pattern.rise_time(len(sequence), cycle_ns)
 
 
 def deck(title, sequence, trim, saves, data_file, after_rise_ns=None, preset=None,
-         includes=None, header=None, max_step_ps=500):
+         includes=None, header=None, max_step_ps=500, cycle_ns=pattern.CYCLE_NS):
     """The macro under a sequence of accesses, from kit buffers on a bench supply.
 
     preset maps word -> value and sets every cell by .ic before the first cycle.
@@ -61,14 +61,14 @@ def deck(title, sequence, trim, saves, data_file, after_rise_ns=None, preset=Non
               "vmacro vdd_m 0 {vdd}", "vbench vdd_b 0 {vdd}", ""]
 
     lines.append("* clock through buf_8, inputs and trim through buf_2")
-    period = pattern.CYCLE_NS
+    period = cycle_ns
     high = period / 2 - pattern.EDGE_NS
     lines.append(f"vclk clk_s 0 pulse(0 {{vdd}} {pattern.FIRST_RISE_NS}n {pattern.EDGE_NS}n "
                  f"{pattern.EDGE_NS}n {high}n {period}n)")
     lines.append("xbclk clk_s 0 0 vdd_b vdd_b clk sky130_fd_sc_hd__buf_8")
     for pin, levels in pin_levels(sequence).items():
         name = pin.lower()
-        lines.append(f"v{name} {name}_s 0 {pwl(levels, after_rise_ns)}")
+        lines.append(f"v{name} {name}_s 0 {pwl(levels, after_rise_ns, cycle_ns)}")
         lines.append(f"xb{name} {name}_s 0 0 vdd_b vdd_b {name} sky130_fd_sc_hd__buf_2")
     for bit in range(3):
         level = "{vdd}" if trim >> bit & 1 else "0"
@@ -92,7 +92,7 @@ def deck(title, sequence, trim, saves, data_file, after_rise_ns=None, preset=Non
                 cell = f"xdut.xcol{bit}.xcolumn.xcell{word}"
                 lines.append(f".ic v({cell}.q)={'{vdd}' if one else 0} v({cell}.qb)={0 if one else '{vdd}'}")
 
-    stop = stop_time(sequence)
+    stop = stop_time(sequence, cycle_ns)
     lines += ["", f".tran 10p {stop:.1f}n 0 {max_step_ps}p", "", ".control",
               "save " + " ".join(saves), "run",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",

@@ -14,6 +14,9 @@ FIRST_RISE_NS = 10.0
 EDGE_NS = 0.1
 INPUT_AFTER_FALL_NS = 1.0
 
+# A 10 MHz clock keeps CLK high for 50 ns after SE has fired
+LONG_CYCLE_NS = 100.0
+
 
 @dataclass(frozen=True)
 class Access:
@@ -54,13 +57,21 @@ def address_pass():
     return sequence
 
 
-def rise_time(cycle):
-    return FIRST_RISE_NS + cycle * CYCLE_NS
+def long_clock():
+    """Writes and reads of two words, each access with CLK high for 50 ns."""
+    first, second = unique_word(0), unique_word(1)
+    return [Access(True, 0, first), Access(True, 1, second),
+            Access(False, 0, first), Access(False, 1, second),
+            Access(True, 0, first ^ MASK), Access(False, 0, first ^ MASK)]
 
 
-def input_time(cycle, after_rise_ns=None):
+def rise_time(cycle, cycle_ns=CYCLE_NS):
+    return FIRST_RISE_NS + cycle * cycle_ns
+
+
+def input_time(cycle, after_rise_ns=None, cycle_ns=CYCLE_NS):
     """When the inputs of a cycle change: after the previous fall, or a
     given time after the previous rise (the hold-time run)."""
     if after_rise_ns is None:
-        return rise_time(cycle) - CYCLE_NS / 2 + INPUT_AFTER_FALL_NS
-    return rise_time(cycle) - CYCLE_NS + after_rise_ns
+        return rise_time(cycle, cycle_ns) - cycle_ns / 2 + INPUT_AFTER_FALL_NS
+    return rise_time(cycle, cycle_ns) - cycle_ns + after_rise_ns

@@ -12,16 +12,17 @@ VDD = 1.8
 STEP = 0.02e-9
 
 
-def synthetic(sequence, access_ns=1.5, stuck_bit=None, current_a=1e-4, lost_word=None):
+def synthetic(sequence, access_ns=1.5, stuck_bit=None, current_a=1e-4, lost_word=None,
+              cycle_ns=pattern.CYCLE_NS):
     """Waveforms of an ideal macro: Q moves access_ns after each read's rise."""
-    stop = pattern.rise_time(len(sequence)) * 1e-9
+    stop = pattern.rise_time(len(sequence), cycle_ns) * 1e-9
     time = np.arange(0, stop + STEP, STEP)
     clock = np.zeros_like(time)
     outputs = np.zeros((pattern.BITS, len(time)))
     word = 0
     for cycle, access in enumerate(sequence):
-        rise = pattern.rise_time(cycle) * 1e-9
-        clock[(time >= rise) & (time < rise + 5e-9)] = VDD
+        rise = pattern.rise_time(cycle, cycle_ns) * 1e-9
+        clock[(time >= rise) & (time < rise + cycle_ns / 2 * 1e-9)] = VDD
         if access.write:
             continue
         value = access.data if access.address != lost_word else 0
@@ -191,3 +192,47 @@ def test_one_sense_pulse_a_read_is_counted():
     figures = macro_check.score(data, sequence, VDD)
     assert figures["se_read_min"] == 1 and figures["se_read_max"] == 1
     assert figures["se_write"] == 0
+
+
+def long_clock_run(refire_in_read=None):
+    """The long-clock sequence with SE high from 1.2 ns to the CLK fall."""
+    sequence = pattern.long_clock()
+    cycle_ns = pattern.LONG_CYCLE_NS
+    data = synthetic(sequence, cycle_ns=cycle_ns)
+    time = data["time"]
+    sense = np.zeros_like(time)
+    reads = 0
+    for cycle, access in enumerate(sequence):
+        if access.write:
+            continue
+        rise = pattern.rise_time(cycle, cycle_ns) * 1e-9
+        sense[(time >= rise + 1.2e-9) & (time < rise + cycle_ns / 2 * 1e-9)] = VDD
+        if reads == refire_in_read:
+            sense[(time >= rise + 20e-9) & (time < rise + 21e-9)] = 0
+        reads += 1
+    data["v(xdut.se)"] = sense
+    return sequence, data
+
+
+def test_long_clock_scores_its_reads_once():
+    sequence, data = long_clock_run()
+    figures = macro_check.score(data, sequence, VDD, cycle_ns=pattern.LONG_CYCLE_NS)
+    assert figures["bits"] == 3 * pattern.BITS
+    assert figures["access_ns"] == pytest.approx(1.5, abs=0.05)
+    assert figures["se_read_min"] == 1 and figures["se_read_max"] == 1
+    assert figures["se_write"] == 0
+
+
+def test_long_clock_counts_a_second_sense_pulse():
+    sequence, data = long_clock_run(refire_in_read=1)
+    figures = macro_check.score(data, sequence, VDD, cycle_ns=pattern.LONG_CYCLE_NS)
+    assert figures["se_read_min"] == 1 and figures["se_read_max"] == 2
+
+
+def test_long_clock_report_and_mixed_periods(tmp_path):
+    sequence, data = long_clock_run()
+    lines = macro_check.report(data, ["long_clock"], VDD)
+    assert "long_clock_bits = 48" in lines and "long_clock_se_read_max = 1" in lines
+    with pytest.raises(macro_check.CheckError):
+        macro_check.report(data, ["march", "long_clock"], VDD)
+
