@@ -74,9 +74,10 @@ The first eight findings came from the review of the plan.
        Decks set a maximum step and save only what their figures need, and
        the macro decks use the KLU solver.
      - The CPU of each bench is recorded in the README, and .ci/run prints
-       its own. The clean-clone CI run took 171 CPU minutes. macro_typical
-       takes 6.6 minutes (8 budgeted), and a trimmed die 11 to 16, 20 at ff
-       (15 budgeted) (``runs/signoff-klu-20261225.txt``).
+       its own. The clean-clone CI runs took 171 and 182 CPU minutes.
+       macro_typical takes 6.6 to 6.9 minutes (8 budgeted), and a trimmed
+       die 11 to 18, 20 to 22 at ff (15 budgeted, some dies over)
+       (``runs/signoff-klu-20261225.txt``).
    * - 6
      - A read at the boundary of two passes gives no Q edge, so a read that
        never fired SE scores correct.

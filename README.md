@@ -65,7 +65,7 @@ The run that made each figure is named in the last column (files in runs/).
 | array_leakage (stretch) | at most 250 nA | 23.7 nA | ff, 85 C | signoff-klu-20261225 |
 | address_typical (own) | 256 of 256 bits | 256 | tt | signoff-klu-20261225 |
 | sense_once_per_read (own) | 1 SE pulse a read | 1, and none in writes | tt | signoff-klu-20261225 |
-| long_clock (own) | 48 of 48 bits, 1 SE pulse a read, CLK high 50 ns | 48, 1, and none in writes | tt | macro_long_clock-20261225 |
+| long_clock (own) | 48 of 48 bits, 1 SE pulse a read, CLK high 50 ns | 48, 1, and none in writes | tt | signoff-klu-20261225 |
 
 Rows that are not met or not built yet are listed in signoff/pending with
 their reasons. CI prints that list.
@@ -105,29 +105,28 @@ matplotlib for the sweep's plot). .ci/run installs the Python packages.
 ## 4. Benches and CPU time
 
 The table below gives the CPU time of one run of each bench, as measured
-(runs/signoff-klu-20261225.txt and the bench records). The macro decks use
-the KLU solver (runs/solver-20261225.txt). The whole CI run took 171 CPU
-minutes (26 minutes on 8 cores) against a budget of 240, and .ci/run
-prints its own CPU time at the end.
+(the second run of runs/signoff-klu-20261225.txt and the bench records).
+The macro decks use the KLU solver (runs/solver-20261225.txt). The whole CI
+run took 182 CPU minutes (28 minutes on 8 cores) against a budget of 240,
+and .ci/run prints its own CPU time at the end.
 
 | Bench | Form | Runs in sign-off | CPU a run | Budget |
 |---|---|---|---|---|
-| macro_typical | deck, TRIM 3 | tt | 6.6 min | 8 min |
-| macro_address | deck, TRIM 3 | tt | 4.0 min | none |
-| macro_long_clock | deck, TRIM 3, 100 ns cycle | tt | 1.4 min | none |
-| trimmed_read | command | 5 corners, 2 samples | 11 to 16 min (tt, ss, sf, fs), 20 min (ff) | 15 min |
+| macro_typical | deck, TRIM 3 | tt | 6.9 min | 8 min |
+| macro_address | deck, TRIM 3 | tt | 3.5 min | none |
+| macro_long_clock | deck, TRIM 3, 100 ns cycle | tt | 1.5 min | none |
+| trimmed_read | command | 5 corners, 2 samples | 12 to 18 min (tt, ss, sf, fs), 22 min (ff) | 15 min |
 | sense_offset | deck, bisection | 5 corners, 30 samples | 5 to 6 s | 10 s |
 | cell_snm | deck and post script | 5 corners, 40 samples | 0.7 s | 5 s |
 | cell_write | deck | ss, 30 samples | 2 s | 10 s |
 | trim_step | deck, codes 0 to 7 | ss | 61 s | 1 min |
 | array_leakage | deck, transient | ff at 85 C | 5 s | 1 min |
 
-The times of macro_typical, macro_address and trimmed_read are wall times
-with eight runs sharing the machine, and each of these runs is a single
-thread. macro_long_clock was added after that run, and its time is the user
-time of its own run (runs/macro_long_clock-20261225.txt). A trimmed die at ff is over its 15-minute budget and within the
-bench's 30-minute limit. The other times are from the bench records of the
-Sparse 1.3 decks, which did not change.
+The times of the macro benches are wall times with eight runs sharing the
+machine, and each of these runs is a single thread. Some trimmed dies are
+over their 15-minute budget, and all are within the bench's 30-minute
+limit. The other times are from the bench records of the Sparse 1.3 decks,
+which did not change.
 
 ## 5. Repository
 
