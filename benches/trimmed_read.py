@@ -7,7 +7,8 @@
 The trim search runs at trim_vdd and trim_temp on the corner's process. At a
 code it reads every word of an array preset to the checkerboard, then to its
 inverse. Pass and fail are monotonic in the code, so code 0 and then a
-bisection find the tester's first passing code. The chosen code is that code plus one guard step.
+bisection find the tester's first passing code. The chosen code is that
+code plus one guard step.
 The macro then writes and reads the pattern at the corner with that code.
 """
 

@@ -68,7 +68,7 @@ selected word line follows two gates later through the row enable. In a
 read, SE rises after the coded delay, the sense amplifiers resolve, the
 output latches capture, and SE takes the row enable away, so the word line
 falls. In a write, the write drivers pull one line of each pair low while
-the word line is high, and SE stays low. On the falling edge WLEN, the
+the word line is high, and SE stays low. On the falling edge, WLEN, the
 write enable and the timer enable fall, and the precharge returns once DWL
 is low.
 
@@ -86,13 +86,13 @@ The benches run a 10 ns cycle at 50% duty, and one run holds CLK high for
      - Run
    * - Inputs change after the CLK fall
      - 1.0 ns (macro_typical, trimmed_read)
-     - macro_typical-20261225
+     - signoff-klu-20261225
    * - Inputs change after the CLK rise (hold)
      - 0.5 ns (macro_address)
-     - macro_address-20261225
+     - signoff-klu-20261225
    * - CLK high time, one SE pulse a read and 48 of 48 bits
      - 49.9 ns at a 100 ns period (macro_long_clock)
-     - macro_long_clock-20261225
+     - signoff-klu-20261225
 
 4. Trim
 -------
@@ -123,12 +123,12 @@ in each row is recorded in runs/.
      - tt, 1.8 V, 27 C, TRIM 3
      - 512
      - 512
-     - macro_typical-20261225
+     - signoff-klu-20261225
    * - Correct bits, a different word in each row
      - tt, inputs 0.5 ns after CLK rises
      - 256
      - 256
-     - macro_address-20261225
+     - signoff-klu-20261225
    * - Read access, CLK to Q, trimmed
      - every corner, 2 dies each
      - 4.5 ns

@@ -76,7 +76,8 @@ The first eight findings came from the review of the plan.
      - The CPU of each bench is recorded in the README, and .ci/run prints
        its own. The clean-clone CI runs took 171 and 182 CPU minutes.
        macro_typical takes 6.6 to 6.9 minutes (8 budgeted), and a trimmed
-       die 11 to 18, 20 to 22 at ff (15 budgeted, some dies over)
+       die 11 to 18, 20 to 22 at ff (15 budgeted). trimmed_read is over
+       its budget and within twice it (open, listed)
        (``runs/signoff-klu-20261225.txt``).
    * - 6
      - A read at the boundary of two passes gives no Q edge, so a read that
@@ -90,9 +91,10 @@ The first eight findings came from the review of the plan.
      - The word line stays on 0.5 ns after SE and the bit-line energy
        doubles.
      - minor
-     - SE pulls the row drivers low through the decoder's kill buffer.
-     - read_energy and bl_swing_mv of macro_typical. SE now takes the
-       rows' enable away ahead of the row gates. SE itself comes when the
+     - SE ends the selected word line. It first pulled the row drivers low
+       through a kill buffer, and now takes the rows' enable away ahead of
+       the row gates.
+     - read_energy and bl_swing_mv of macro_typical. SE itself comes when the
        falling bit line is near 0 V, so the swing is 1.82 V and read_energy
        is missed (6.32 pJ, open, listed).
    * - 8
@@ -143,7 +145,7 @@ The three cases below came from a second reading of the plan.
      - Rows sense_once_per_read, sense_in_every_read and no_sense_in_writes
        (SE edges counted in every cycle of macro_typical, which gives one a
        read and none in writes). macro_long_clock holds CLK high for 50 ns
-       (a 10 MHz clock) over two writes and three reads, and its rows
+       (a 10 MHz clock) over three writes and three reads, and its rows
        long_clock_bits, sense_once_long_clock, sense_every_read_long_clock
        and no_sense_in_long_writes give 48 correct bits, one SE pulse a read
        and none in writes (``runs/macro_long_clock-20261225.txt``).

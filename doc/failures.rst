@@ -150,9 +150,10 @@ what was changed. Run records are in ``runs/``.
    The macro decks ran on ngspice's default Sparse 1.3 solver, which spent
    as long on the 18234 equations of the macro as on device evaluation. The
    whole sign-off took about 300 CPU minutes. The macro decks now set
-   ``.option klu``, which halves a macro run and leaves access and split at
-   ff unchanged, and the trimmed_read limit is back at 30 minutes
-   (``runs/solver-20261225.txt``). Device bypass was tried as well and
-   dropped, because it moved the access time by up to 57 ps. The
-   clean-clone CI run then took 171 CPU minutes
-   (``runs/signoff-klu-20261225.txt``).
+   ``.option klu``, which halves a macro run, and the trimmed_read limit is
+   back at 30 minutes (``runs/solver-20261225.txt``). KLU gave the same
+   access at ff and moved single access times elsewhere by up to 54 ps,
+   which is the sampling uncertainty of the Q edge. Device bypass was tried
+   as well and dropped, because it also skips device evaluations and moved
+   one Q edge by 57 ps in a 16-read deck. The clean-clone CI runs then took
+   171 and 182 CPU minutes (``runs/signoff-klu-20261225.txt``).

@@ -14,7 +14,7 @@ FIRST_RISE_NS = 10.0
 EDGE_NS = 0.1
 INPUT_AFTER_FALL_NS = 1.0
 
-# A 10 MHz clock keeps CLK high for 50 ns after SE has fired
+# 10 MHz clock, CLK high for 50 ns
 LONG_CYCLE_NS = 100.0
 
 

@@ -115,7 +115,7 @@ and .ci/run prints its own CPU time at the end.
 | macro_typical | deck, TRIM 3 | tt | 6.9 min | 8 min |
 | macro_address | deck, TRIM 3 | tt | 3.5 min | none |
 | macro_long_clock | deck, TRIM 3, 100 ns cycle | tt | 1.5 min | none |
-| trimmed_read | command | 5 corners, 2 samples | 12 to 18 min (tt, ss, sf, fs), 22 min (ff) | 15 min |
+| trimmed_read | command | 5 corners, 2 samples | 12 to 18 min (tt, ss, sf, fs), 22 min (ff) | 15 min, over |
 | sense_offset | deck, bisection | 5 corners, 30 samples | 5 to 6 s | 10 s |
 | cell_snm | deck and post script | 5 corners, 40 samples | 0.7 s | 5 s |
 | cell_write | deck | ss, 30 samples | 2 s | 10 s |
@@ -124,8 +124,8 @@ and .ci/run prints its own CPU time at the end.
 
 The times of the macro benches are wall times with eight runs sharing the
 machine, and each of these runs is a single thread. Some trimmed dies are
-over their 15-minute budget, and all are within the bench's 30-minute
-limit. The other times are from the bench records of the Sparse 1.3 decks,
+over their 15-minute budget, which is listed in signoff/pending, and all
+are within the bench's 30-minute limit. The other times are from the bench records of the Sparse 1.3 decks,
 which did not change.
 
 ## 5. Repository
