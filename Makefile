@@ -35,6 +35,7 @@ build/cells/%.spice: cells/%.sch
 netlists:
 	$(PYTHON) spice/gen_netlists.py
 	$(PYTHON) benches/gen_macro_decks.py
+	$(PYTHON) benches/gen_trim_step.py
 
 # ----------------------------------------------------------------------------
 # Main job and tests
@@ -54,6 +55,27 @@ BENCH  ?= macro_typical
 CORNER ?= tt
 sim: netlists cells
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Drawn column (Magic) and its plot
+# ----------------------------------------------------------------------------
+
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout_plot
+
+# Magic exits 0 after a Tcl error, so the log decides.
+layout: cells
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sram_column.tcl \
+	    < /dev/null > build/layout/sram_column.log 2>&1
+	@! grep -q 'Error' build/layout/sram_column.log || \
+	    { cat build/layout/sram_column.log; exit 1; }
+	@grep '^sram_column: ' build/layout/sram_column.log
+
+layout_plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/sram_column.gds \
+	    doc/sram_column_layout.png
 
 # ----------------------------------------------------------------------------
 # Long sweeps, outside CI; results are recorded in runs/

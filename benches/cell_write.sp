@@ -56,22 +56,22 @@ x1 bl blb vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15
 + pcb wen vss vss saq saqb vdd vss sram_column_sch
 
 * every cell starts from a known state
-.ic v(x1.xcolumn.xcell15.q)={vdd} v(x1.xcolumn.xcell15.qb)=0
-.ic v(x1.xcolumn.xcell0.q)=0 v(x1.xcolumn.xcell0.qb)={vdd}
-.ic v(x1.xcolumn.xcell1.q)=0 v(x1.xcolumn.xcell1.qb)={vdd}
-.ic v(x1.xcolumn.xcell2.q)=0 v(x1.xcolumn.xcell2.qb)={vdd}
-.ic v(x1.xcolumn.xcell3.q)=0 v(x1.xcolumn.xcell3.qb)={vdd}
-.ic v(x1.xcolumn.xcell4.q)=0 v(x1.xcolumn.xcell4.qb)={vdd}
-.ic v(x1.xcolumn.xcell5.q)=0 v(x1.xcolumn.xcell5.qb)={vdd}
-.ic v(x1.xcolumn.xcell6.q)=0 v(x1.xcolumn.xcell6.qb)={vdd}
-.ic v(x1.xcolumn.xcell7.q)=0 v(x1.xcolumn.xcell7.qb)={vdd}
-.ic v(x1.xcolumn.xcell8.q)=0 v(x1.xcolumn.xcell8.qb)={vdd}
-.ic v(x1.xcolumn.xcell9.q)=0 v(x1.xcolumn.xcell9.qb)={vdd}
-.ic v(x1.xcolumn.xcell10.q)=0 v(x1.xcolumn.xcell10.qb)={vdd}
-.ic v(x1.xcolumn.xcell11.q)=0 v(x1.xcolumn.xcell11.qb)={vdd}
-.ic v(x1.xcolumn.xcell12.q)=0 v(x1.xcolumn.xcell12.qb)={vdd}
-.ic v(x1.xcolumn.xcell13.q)=0 v(x1.xcolumn.xcell13.qb)={vdd}
-.ic v(x1.xcolumn.xcell14.q)=0 v(x1.xcolumn.xcell14.qb)={vdd}
+.ic v(x1.xcell15.q)={vdd} v(x1.xcell15.qb)=0
+.ic v(x1.xcell0.q)=0 v(x1.xcell0.qb)={vdd}
+.ic v(x1.xcell1.q)=0 v(x1.xcell1.qb)={vdd}
+.ic v(x1.xcell2.q)=0 v(x1.xcell2.qb)={vdd}
+.ic v(x1.xcell3.q)=0 v(x1.xcell3.qb)={vdd}
+.ic v(x1.xcell4.q)=0 v(x1.xcell4.qb)={vdd}
+.ic v(x1.xcell5.q)=0 v(x1.xcell5.qb)={vdd}
+.ic v(x1.xcell6.q)=0 v(x1.xcell6.qb)={vdd}
+.ic v(x1.xcell7.q)=0 v(x1.xcell7.qb)={vdd}
+.ic v(x1.xcell8.q)=0 v(x1.xcell8.qb)={vdd}
+.ic v(x1.xcell9.q)=0 v(x1.xcell9.qb)={vdd}
+.ic v(x1.xcell10.q)=0 v(x1.xcell10.qb)={vdd}
+.ic v(x1.xcell11.q)=0 v(x1.xcell11.qb)={vdd}
+.ic v(x1.xcell12.q)=0 v(x1.xcell12.qb)={vdd}
+.ic v(x1.xcell13.q)=0 v(x1.xcell13.qb)={vdd}
+.ic v(x1.xcell14.q)=0 v(x1.xcell14.qb)={vdd}
 .ic v(xload0.q)=0 v(xload0.qb)={vdd}
 .ic v(xload1.q)=0 v(xload1.qb)={vdd}
 .ic v(xload2.q)=0 v(xload2.qb)={vdd}
@@ -92,12 +92,12 @@ x1 bl blb vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15
 .csparam vsup = {vdd}
 
 .tran 2p 3n
-.save v(wl15) v(x1.xcolumn.xcell15.q) v(x1.xcolumn.xcell15.qb)
+.save v(wl15) v(x1.xcell15.q) v(x1.xcell15.qb)
 
 .control
 run
-let vq  = v(x1.xcolumn.xcell15.q)
-let vqb = v(x1.xcolumn.xcell15.qb)
+let vq  = v(x1.xcell15.q)
+let vqb = v(x1.xcell15.qb)
 let lo  = 0.1 * vsup
 let hi  = 0.9 * vsup
 let mid = 0.5 * vsup

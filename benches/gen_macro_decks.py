@@ -42,5 +42,6 @@ def main():
     (HERE / "macro_long_clock.sp").write_text(text)
 
 
+
 if __name__ == "__main__":
     main()

@@ -23,8 +23,8 @@ C {lab_pin.sym} 320 -690 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 320 -630 0 0 {name=l11 lab=G1}
 C {lab_pin.sym} 320 -660 0 0 {name=l12 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -560 0 0 {name=MPG2 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {bias runs from EN until SE fires} 340 -580 0 0 0.2 0.2 {}
-C {lab_pin.sym} 280 -560 0 0 {name=l13 lab=SE}
+T {bias runs from EN until STOP} 340 -580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 -560 0 0 {name=l13 lab=STOP}
 C {lab_pin.sym} 320 -590 0 0 {name=l14 lab=G1}
 C {lab_pin.sym} 320 -530 0 0 {name=l15 lab=ON}
 C {lab_pin.sym} 320 -560 0 0 {name=l16 lab=VDD}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 320 -470 0 0 {name=l18 lab=ON}
 C {lab_pin.sym} 320 -410 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 320 -440 0 0 {name=l20 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -440 0 0 {name=MNG2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 -440 0 0 {name=l21 lab=SE}
+C {lab_pin.sym} 480 -440 0 0 {name=l21 lab=STOP}
 C {lab_pin.sym} 520 -470 0 0 {name=l22 lab=ON}
 C {lab_pin.sym} 520 -410 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 520 -440 0 0 {name=l24 lab=VSS}
@@ -79,9 +79,21 @@ C {lab_pin.sym} 880 260 0 0 {name=l49 lab=VBN}
 C {lab_pin.sym} 920 230 0 0 {name=l50 lab=VBN}
 C {lab_pin.sym} 920 290 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 920 260 0 0 {name=l52 lab=VSS}
-T {No idle clamps: the diodes hold VBP and VBN at their zero-current levels, near the operating points, so the bias settles quickly and draws only leakage while off.} 300 300 0 0 0.2 0.2 {}
+T {Both bias nodes are clamped while EN is low, so every cycle starts the bias from the same state whatever the cycles before. Left floating they decayed by leakage, and SE moved with the history of reads and writes.} 300 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 260 0 0 {name=MCN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {VBN clamp} 1140 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1080 260 0 0 {name=l60 lab=ENB}
+C {lab_pin.sym} 1120 230 0 0 {name=l61 lab=VBN}
+C {lab_pin.sym} 1120 260 0 0 {name=l62 lab=VSS}
+C {lab_pin.sym} 1120 290 0 0 {name=l63 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -160 0 0 {name=MCP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {VBP clamp} 1140 -180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1080 -160 0 0 {name=l64 lab=EN}
+C {lab_pin.sym} 1120 -190 0 0 {name=l65 lab=VDD}
+C {lab_pin.sym} 1120 -160 0 0 {name=l66 lab=VDD}
+C {lab_pin.sym} 1120 -130 0 0 {name=l67 lab=VBP}
 C {ipin.sym} -200 -240 0 0 {name=p1 lab=EN}
-C {ipin.sym} -200 -220 0 0 {name=p2 lab=SE}
+C {ipin.sym} -200 -220 0 0 {name=p2 lab=STOP}
 C {opin.sym} -100 -200 0 0 {name=p3 lab=VBN}
 C {iopin.sym} -200 -180 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -200 -160 0 0 {name=p5 lab=VSS}

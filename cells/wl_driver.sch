@@ -4,31 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {wl_driver.sch: word-line driver, NOR of row select and kill} -260 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=MPK L=0.15 W=6 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MPA L=0.15 W=6 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-T {series pair: 3 um effective for a WL rise under 0.15 ns into 16 cells} 40 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MNA L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 120 60 0 0 {name=MNK L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {1.5 um each, near the drive of the PMOS pair. KILL is tied low in the macro and serves benches} 160 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} -20 -160 0 0 {name=l1 lab=KILL}
-C {lab_pin.sym} -20 -60 0 0 {name=l2 lab=AN}
-C {lab_pin.sym} -20 60 0 0 {name=l3 lab=AN}
-C {lab_pin.sym} 100 60 0 0 {name=l4 lab=KILL}
-C {lab_pin.sym} 20 -190 0 0 {name=l5 lab=VDD}
-C {lab_pin.sym} 20 -160 0 0 {name=l6 lab=VDD}
-C {lab_pin.sym} 20 -130 0 0 {name=l7 lab=n1}
-C {lab_pin.sym} 20 -90 0 0 {name=l8 lab=n1}
-C {lab_pin.sym} 20 -60 0 0 {name=l9 lab=VDD}
-C {lab_pin.sym} 20 -30 0 0 {name=l10 lab=WL}
-C {lab_pin.sym} 20 30 0 0 {name=l11 lab=WL}
-C {lab_pin.sym} 140 30 0 0 {name=l12 lab=WL}
-C {lab_pin.sym} 20 60 0 0 {name=l13 lab=VSS}
-C {lab_pin.sym} 20 90 0 0 {name=l14 lab=VSS}
-C {lab_pin.sym} 140 60 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} 140 90 0 0 {name=l16 lab=VSS}
+T {wl_driver.sch: word-line driver} -260 -300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MP L=0.15 W=6 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {6 um with no series device. The split grows with the square of the lead while the word line is still rising, so a slow rise made the first trim step small} 40 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MN L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {3 um for a fall within 0.1 ns after the select, the last stage of the cut} 40 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} -20 -60 0 0 {name=l1 lab=AN}
+C {lab_pin.sym} -20 60 0 0 {name=l2 lab=AN}
+C {lab_pin.sym} 20 -90 0 0 {name=l3 lab=VDD}
+C {lab_pin.sym} 20 -60 0 0 {name=l4 lab=VDD}
+C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=WL}
+C {lab_pin.sym} 20 30 0 0 {name=l6 lab=WL}
+C {lab_pin.sym} 20 60 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 20 90 0 0 {name=l8 lab=VSS}
 C {ipin.sym} -200 -240 0 0 {name=p1 lab=AN}
-C {ipin.sym} -200 -220 0 0 {name=p2 lab=KILL}
-C {opin.sym} -100 -240 0 0 {name=p3 lab=WL}
-C {iopin.sym} -200 -200 0 0 {name=p4 lab=VDD}
-C {iopin.sym} -200 -180 0 0 {name=p5 lab=VSS}
+C {opin.sym} -100 -240 0 0 {name=p2 lab=WL}
+C {iopin.sym} -200 -200 0 0 {name=p3 lab=VDD}
+C {iopin.sym} -200 -180 0 0 {name=p4 lab=VSS}

@@ -40,10 +40,11 @@ def stop_time(sequence, cycle_ns=pattern.CYCLE_NS):
 
 
 def deck(title, sequence, trim, saves, data_file, after_rise_ns=None, preset=None,
-         includes=None, header=None, max_step_ps=500, cycle_ns=pattern.CYCLE_NS):
+         includes=None, header=None, max_step_ps=500, cycle_ns=pattern.CYCLE_NS, drawn=False):
     """The macro under a sequence of accesses, from kit buffers on a bench supply.
 
-    preset maps word -> value and sets every cell by .ic before the first cycle.
+    preset maps word -> value and sets every cell by .ic before the first cycle;
+    drawn names column 15's cells as in its flat extraction.
     includes lists block files; header and includes are absolute paths in a
     command bench, and $ROOT paths in a signoff deck.
     """
@@ -86,11 +87,7 @@ def deck(title, sequence, trim, saves, data_file, after_rise_ns=None, preset=Non
 
     if preset is not None:
         lines += ["", "* array preset"]
-        for word, value in preset.items():
-            for bit in range(pattern.BITS):
-                one = value >> bit & 1
-                cell = f"xdut.xcol{bit}.xcolumn.xcell{word}"
-                lines.append(f".ic v({cell}.q)={'{vdd}' if one else 0} v({cell}.qb)={0 if one else '{vdd}'}")
+        lines += preset_lines(preset, range(pattern.BITS), drawn)
 
     stop = stop_time(sequence, cycle_ns)
     lines += ["", f".tran 10p {stop:.1f}n 0 {max_step_ps}p", "", ".control",
@@ -105,3 +102,21 @@ def macro_saves(bit_lines=True):
     if bit_lines:
         saves += ["v(xdut.bl0)", "v(xdut.blb0)"]
     return saves
+
+
+def preset_lines(preset, columns=range(pattern.BITS - 1), drawn=False):
+    """.ic lines that set every cell of the listed columns.
+
+    Inner nets of the drawn column 15 are flat once extracted (xcell3_q), so
+    a deck that runs on the schematic too leaves that column out.
+    """
+    lines = []
+    for word, value in preset.items():
+        for bit in columns:
+            one = value >> bit & 1
+            if drawn and bit == pattern.BITS - 1:
+                q, qb = f"xdut.xcol{bit}.xcell{word}_q", f"xdut.xcol{bit}.xcell{word}_qb"
+            else:
+                q, qb = f"xdut.xcol{bit}.xcell{word}.q", f"xdut.xcol{bit}.xcell{word}.qb"
+            lines.append(f".ic v({q})={'{vdd}' if one else 0} v({qb})={0 if one else '{vdd}'}")
+    return lines

@@ -8,18 +8,20 @@
 
 .subckt ctrl CLK CE WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ DWL PCB WLEN WEN RDEN
++ DWL ROWEN PCB WLEN WEN RDEN BIASEN WEL
 + AL0 AL1 AL2 AL3
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7
 + DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
 + VDD VSS
 
 * ----------------------------------------------------------------------------
-* Hold window: CLK high or DWL high
+* Hold window: CLK, DWL or the timer's row enable high
 * ----------------------------------------------------------------------------
 
-* or2_4: 22 latch gates plus the PCB buffer input
-xhold   CLK DWL VSS VSS VDD VDD HOLD  sky130_fd_sc_hd__or2_4
+* ROWEN falls only after the predecoded lines have taken every row down, so
+* holding on it keeps PCB high until no word line can be open.
+* or3_4: 22 latch gates plus the PCB buffer input
+xhold   CLK DWL ROWEN VSS VSS VDD VDD HOLD  sky130_fd_sc_hd__or3_4
 * buf_8: 48 precharge gates and about 20 fF of wire
 xpcb    HOLD VSS VSS VDD VDD PCB      sky130_fd_sc_hd__buf_8
 
@@ -64,5 +66,10 @@ xwen    WLEN WEL VSS VSS VDD VDD WEN    sky130_fd_sc_hd__and2_4
 
 * and2b_1: timer enable only, one light input
 xrden   WEL WLEN VSS VSS VDD VDD RDEN   sky130_fd_sc_hd__and2b_1
+
+* The timer's bias starts with the high phase, in reads and writes, so it
+* has settled before the dummy predecode line starts the row copy.
+xbiasn  CLK CEL BIASENN VDD VSS  nand2
+xbias   BIASENN BIASEN VDD VSS   inv
 
 .ends ctrl

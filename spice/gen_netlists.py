@@ -42,7 +42,7 @@ def continued(words, per_line=8):
 
 def row_decoder():
     word_lines = [f"WL{row}" for row in range(ROWS)]
-    ports = ["A0", "A1", "A2", "A3", "WLEN", "SE"] + word_lines + ["DWL", "VDD", "VSS"]
+    ports = ["A0", "A1", "A2", "A3", "WLEN", "CUT", "ROWEN"] + word_lines + ["DWL", "DPB", "VDD", "VSS"]
     out = [banner("row_decoder.spice", "2:4 predecode, row gates and word-line drivers")]
     out.append(".subckt row_decoder\n" + continued(ports) + "\n")
 
@@ -50,38 +50,44 @@ def row_decoder():
     for bit in range(4):
         out.append(f"xainv{bit} A{bit} A{bit}B VDD VSS inv\n")
 
-    # PA from A1:A0, PB from A3:A2; line k is high when the pair equals k
-    out.append(section("2:4 predecoders"))
-    for name, low, high in (("PA", 0, 1), ("PB", 2, 3)):
-        for k in range(4):
-            low_net = f"A{low}" if k & 1 else f"A{low}B"
-            high_net = f"A{high}" if k & 2 else f"A{high}B"
-            out.append(f"xn{name}{k} {high_net} {low_net} {name}{k}N VDD VSS nand2\n")
-            out.append(f"xi{name}{k} {name}{k}N {name}{k} VDD VSS inv\n")
+    # PA from A1:A0, cut by the timer's CUT: a read ends through one gate on
+    # four light lines, ahead of the row gate and driver. A pull-down on every
+    # word-line driver cost about 170 fF of switching gate in every cycle.
+    out.append(section("2:4 predecoder of A1:A0, with the cut"))
+    for k in range(4):
+        low_net = "A0" if k & 1 else "A0B"
+        high_net = "A1" if k & 2 else "A1B"
+        out.append(f"xnPA{k} {high_net} {low_net} PA{k}N VDD VSS nand2\n")
+        out.append(f"xoPA{k} PA{k}N CUT PA{k} VDD VSS nor2\n")
 
-    # SE ends the access by taking the rows' enable away ahead of the row
-    # gates. Driving a kill input on every word-line driver cost about
-    # 170 fF of gate charge in every read.
-    out.append(section("Row enable, cut by SE"))
-    out.append("xseinv SE SEB VDD VSS inv\n")
-    out.append("xrowen WLEN SEB ROWENN VDD VSS nand2\n")
-    for copy in range(6):
-        out.append(f"xrowenb{copy} ROWENN ROWEN VDD VSS inv\n")
+    # PB from A3:A2 with WLEN, so every row falls straight from WLEN
+    out.append(section("2:4 predecoder of A3:A2, with the row enable"))
+    for k in range(4):
+        low_net = "A2" if k & 1 else "A2B"
+        high_net = "A3" if k & 2 else "A3B"
+        out.append(f"xnPB{k} {high_net} {low_net} WLEN PB{k}N VDD VSS nand3\n")
+        out.append(f"xiPB{k} PB{k}N PB{k} VDD VSS inv\n")
 
+    # ROWEN, from the timer's copy of its code-0 path, is the last input to
+    # rise, so it alone times the rows' rise.
     out.append(section("Row gates and word-line drivers"))
     for row in range(ROWS):
         pa, pb = row % 4, row // 4
         out.append(f"xsel{row} PA{pa} PB{pb} ROWEN SEL{row}N VDD VSS nand3\n")
-        out.append(f"xdrv{row} SEL{row}N VSS WL{row} VDD VSS wl_driver\n")
+        out.append(f"xdrv{row} SEL{row}N WL{row} VDD VSS wl_driver\n")
 
-    # DWL keeps its driver on until WLEN falls, so one read fires SE once
-    out.append(section("Dummy word line"))
-    out.append("xseld VDD VDD WLEN DSELN VDD VSS nand3\n")
-    out.append("xdrvd DSELN VSS DWL VDD VSS wl_driver\n")
-    # Dummy bit lines are left to float: tied to a rail, each dummy cell
-    # would draw its read current for the whole access.
+    # The dummy path repeats a PB line, a row gate and a driver, so DWL and
+    # DPB rise and fall as a selected row's gates do.
+    out.append(section("Dummy predecode line and dummy word line"))
+    out.append("xnDPB VDD VDD WLEN DPBN VDD VSS nand3\n")
+    out.append("xiDPB DPBN DPB VDD VSS inv\n")
+    out.append("xseld VDD VDD DPB DSELN VDD VSS nand3\n")
+    out.append("xdrvd DSELN DWL VDD VSS wl_driver\n")
+    # Dummy cells hold a 1 with BL at VDD and BLB at VSS, so they draw no
+    # current and load DWL the same way in every cycle. Floating dummy bit
+    # lines drifted with the history and moved SE by several picoseconds.
     for column in range(BITS):
-        out.append(f"xdummy{column} DBL{column} DBLB{column} DWL VDD VSS bitcell\n")
+        out.append(f"xdummy{column} VDD VSS DWL VDD VSS bitcell\n")
     out.append(f"* estimated wire capacitance\ncdwl DWL VSS {DWL_WIRE_FF}f\n")
     out.append("\n.ends row_decoder\n")
     return "".join(out)
@@ -99,19 +105,23 @@ def segmora():
     out.append(".subckt segmora\n" + continued(ports) + "\n")
 
     out.append(section("Control"))
-    out.append("xctrl\n" + continued(["CLK", "CE", "WE"] + a + d + ["DWL", "PCB", "WLEN", "WEN", "RDEN"]
+    out.append("xctrl\n" + continued(["CLK", "CE", "WE"] + a + d + ["DWL", "ROWEN", "PCB", "WLEN", "WEN", "RDEN",
+                                                                  "BIASEN", "WEL"]
                                       + al + din + ["VDD", "VSS", "ctrl"]) + "\n")
 
     out.append(section("Row decoder"))
-    out.append("xdec\n" + continued(al + ["WLEN", "SE"] + wl + ["DWL", "VDD", "VSS", "row_decoder"]) + "\n")
+    out.append("xdec\n" + continued(al + ["WLEN", "CUT", "ROWEN"] + wl + ["DWL", "DPB", "VDD", "VSS", "row_decoder"])
+               + "\n")
 
     out.append(section("Sense-enable timer"))
-    out.append("xtimer DWL RDEN TRIM0 TRIM1 TRIM2 SE VDD VSS se_timer\n")
+    out.append("xtimer DWL RDEN DPB BIASEN WEL TRIM0 TRIM1 TRIM2 SE CUT ROWEN VDD VSS se_timer\n")
 
     out.append(section("Columns and output latches"))
     for bit in range(BITS):
+        # Column 15, at the far end of the word lines, is the drawn one.
+        block = "sram_column" if bit == BITS - 1 else "sram_column_sch"
         pins = [f"BL{bit}", f"BLB{bit}"] + wl + ["PCB", "WEN", f"DIN{bit}", "SE",
-                                                 f"SAQ{bit}", f"SAQB{bit}", "VDD", "VSS", "sram_column_sch"]
+                                                 f"SAQ{bit}", f"SAQB{bit}", "VDD", "VSS", block]
         out.append(f"xcol{bit}\n" + continued(pins) + "\n")
         out.append(f"xdout{bit} SAQ{bit} SAQB{bit} Q{bit} VDD VSS dout_latch\n")
 

@@ -2,36 +2,42 @@
 * se_timer.spice: replica-biased sense-enable delay with trim
 * ----------------------------------------------------------------------------
 
-.subckt se_timer START EN TRIM0 TRIM1 TRIM2 SE VDD VSS
+.subckt se_timer START EN COPYIN BIASEN WEL TRIM0 TRIM1 TRIM2 SE CUT ROWEN VDD VSS
 
 * ----------------------------------------------------------------------------
-* Bias and starved stage
+* Bias
 * ----------------------------------------------------------------------------
 
-xbias   EN SE VBN VDD VSS          delay_bias
+* The bias runs from the start of the high phase until SE fires in a read,
+* or until the rows are enabled in a write, where no SE follows.
+xbias  BIASEN STOP VBN VDD VSS  delay_bias
+xstop1 WEL ROWEN WRDONEN VDD VSS  nand2
+xstop2 SE SEB VDD VSS             inv
+xstop3 SEB WRDONEN STOP VDD VSS   nand2
+
+* ----------------------------------------------------------------------------
+* Starved stage and trim loads
+* ----------------------------------------------------------------------------
+
 xstage  START EN RAMP VBN VDD VSS  delay_stage
 
-* ----------------------------------------------------------------------------
-* Trim loads
-* ----------------------------------------------------------------------------
+* Code k turns k equal loads on by pulling their sources low. Loads are only
+* ever added as the code rises, so the delay is monotonic in the code
+* whatever the mismatch.
+xcap1  RAMP THERM1B VSS  trim_cap
+xcap2  RAMP THERM2B VSS  trim_cap
+xcap3  RAMP THERM3B VSS  trim_cap
+xcap4  RAMP THERM4B VSS  trim_cap
+xcap5  RAMP THERM5B VSS  trim_cap
+xcap6  RAMP THERM6B VSS  trim_cap
+xcap7  RAMP THERM7B VSS  trim_cap
 
-* Code k switches k equal loads onto RAMP. Loads are only ever added as the
-* code rises, so the delay is monotonic in the code whatever the mismatch.
-xswitch1  RAMP LOAD1 THERM1 THERM1B VDD VSS  tgate
-xswitch2  RAMP LOAD2 THERM2 THERM2B VDD VSS  tgate
-xswitch3  RAMP LOAD3 THERM3 THERM3B VDD VSS  tgate
-xswitch4  RAMP LOAD4 THERM4 THERM4B VDD VSS  tgate
-xswitch5  RAMP LOAD5 THERM5 THERM5B VDD VSS  tgate
-xswitch6  RAMP LOAD6 THERM6 THERM6B VDD VSS  tgate
-xswitch7  RAMP LOAD7 THERM7 THERM7B VDD VSS  tgate
+xdriver  RAMP SE VDD VSS  se_driver
 
-xcap1  LOAD1 VSS  trim_cap
-xcap2  LOAD2 VSS  trim_cap
-xcap3  LOAD3 VSS  trim_cap
-xcap4  LOAD4 VSS  trim_cap
-xcap5  LOAD5 VSS  trim_cap
-xcap6  LOAD6 VSS  trim_cap
-xcap7  LOAD7 VSS  trim_cap
+* CUT ends the word line. It is SE's twin without the sixteen sense
+* amplifiers on it, so its edge leads SE's and the row falls within the
+* cut budget even at ss.
+xcutdrv  RAMP CUT VDD VSS  se_driver
 
 * ----------------------------------------------------------------------------
 * Thermometer decode of TRIM
@@ -61,9 +67,26 @@ xcomp6  THERM6B THERM6  VDD VSS  inv
 xcomp7  THERM7B THERM7  VDD VSS  inv
 
 * ----------------------------------------------------------------------------
-* Output
+* Rise-only copy of the code-0 path, for the row enable
 * ----------------------------------------------------------------------------
 
-xdriver  RAMP SE VDD VSS  se_driver
+* The copy starts from the dummy predecode line, as the dummy word line does,
+* so the rows' own predecode, row gate and driver stand against the dummy
+* row's in the timer path. Its ramp sees the seven loads of code 0, all off,
+* and the same two drivers.
+* ROWEN falls only when COPYIN falls; the rows themselves fall from the
+* predecoded lines.
+xcopy   COPYIN BIASEN RAMPC VBN VDD VSS  delay_stage
+
+xcload1  RAMPC VDD VSS  trim_cap
+xcload2  RAMPC VDD VSS  trim_cap
+xcload3  RAMPC VDD VSS  trim_cap
+xcload4  RAMPC VDD VSS  trim_cap
+xcload5  RAMPC VDD VSS  trim_cap
+xcload6  RAMPC VDD VSS  trim_cap
+xcload7  RAMPC VDD VSS  trim_cap
+
+xcdriver  RAMPC ROWEN VDD VSS  se_driver
+xcdummy   RAMPC CUTC VDD VSS   se_driver
 
 .ends se_timer
