@@ -10,7 +10,7 @@ CONFIG     := signoff/segmora.toml
 CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETS  := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells netlists main test signoff sim sweeps clean
+.PHONY: all cells netlists main test signoff sim sweeps sweep crossings clean
 
 all: netlists cells
 
@@ -83,6 +83,32 @@ layout_plot: layout
 
 sweeps: cells
 	$(PYTHON) sweeps/cell_sizing.py
+
+# Twenty dice of trimmed_read at tt, ss and ff, each beside the offset sigma
+# of 30 sense-amplifier samples at the same corner. A macro run holds about
+# 2.6 GB, so the dice run SWEEP_JOBS at a time.
+SWEEP_CORNERS := tt ss ff
+SWEEP_JOBS    ?= 4
+
+sweep: netlists cells layout
+	@mkdir -p build/sweep
+	set -e; for corner in $(SWEEP_CORNERS); do \
+	    signoff sim $(CONFIG) sense_offset --corner $$corner -j $(SWEEP_JOBS) --out build/sweep/offset_$$corner; \
+	    signoff sim $(CONFIG) trimmed_read --corner $$corner --samples 20 -j $(SWEEP_JOBS) \
+	        --out build/sweep/dice_$$corner; \
+	    $(PYTHON) scripts/sweep_table.py $$corner build/sweep/dice_$$corner/spec/trimmed_read \
+	        build/sweep/offset_$$corner/spec/values.csv > build/sweep/dice_$$corner.md; \
+	done
+	cat build/sweep/dice_*.md
+
+# Shortest bench of the cell, column, timer and decoder at the eight
+# crossings of ss and ff with both supply ends and both temperatures.
+CROSSINGS := build/crossings-budgets/crossings.toml
+
+crossings: netlists cells
+	$(PYTHON) scripts/crossings.py --out $(CROSSINGS)
+	signoff validate $(CROSSINGS)
+	signoff run $(CROSSINGS) -j 2 --out build/crossings-budgets/run
 
 clean:
 	rm -rf build

@@ -55,27 +55,29 @@ cwire_se se vss 20f
 x1 bl blb vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vdd vss vss se saq saqb vdd vss sram_column
 
-xlatch saq saqb q vdd vss dout_latch
-xload  q vss vss vdd vdd qn sky130_fd_sc_hd__inv_2
-cwire_q q vss 10f
+* about the input load of the output latch, which is not drawn, so the
+* extracted row has only drawn blocks beside kit devices
+csaq  saq  vss 3f
+csaqb saqb vss 3f
 
-* every cell starts from a known state
-.ic v(x1.xcell0.q)={vdd} v(x1.xcell0.qb)=0
-.ic v(x1.xcell1.q)=0 v(x1.xcell1.qb)={vdd}
-.ic v(x1.xcell2.q)={vdd} v(x1.xcell2.qb)=0
-.ic v(x1.xcell3.q)=0 v(x1.xcell3.qb)={vdd}
-.ic v(x1.xcell4.q)={vdd} v(x1.xcell4.qb)=0
-.ic v(x1.xcell5.q)=0 v(x1.xcell5.qb)={vdd}
-.ic v(x1.xcell6.q)={vdd} v(x1.xcell6.qb)=0
-.ic v(x1.xcell7.q)=0 v(x1.xcell7.qb)={vdd}
-.ic v(x1.xcell8.q)={vdd} v(x1.xcell8.qb)=0
-.ic v(x1.xcell9.q)=0 v(x1.xcell9.qb)={vdd}
-.ic v(x1.xcell10.q)={vdd} v(x1.xcell10.qb)=0
-.ic v(x1.xcell11.q)=0 v(x1.xcell11.qb)={vdd}
-.ic v(x1.xcell12.q)={vdd} v(x1.xcell12.qb)=0
-.ic v(x1.xcell13.q)=0 v(x1.xcell13.qb)={vdd}
-.ic v(x1.xcell14.q)={vdd} v(x1.xcell14.qb)=0
-.ic v(x1.xcell15.q)=0 v(x1.xcell15.qb)={vdd}
+* Every cell starts from a known state. The column simulates from its flat
+* extraction, whose inner nets are named xcellN_q.
+.ic v(x1.xcell0_q)={vdd} v(x1.xcell0_qb)=0
+.ic v(x1.xcell1_q)=0 v(x1.xcell1_qb)={vdd}
+.ic v(x1.xcell2_q)={vdd} v(x1.xcell2_qb)=0
+.ic v(x1.xcell3_q)=0 v(x1.xcell3_qb)={vdd}
+.ic v(x1.xcell4_q)={vdd} v(x1.xcell4_qb)=0
+.ic v(x1.xcell5_q)=0 v(x1.xcell5_qb)={vdd}
+.ic v(x1.xcell6_q)={vdd} v(x1.xcell6_qb)=0
+.ic v(x1.xcell7_q)=0 v(x1.xcell7_qb)={vdd}
+.ic v(x1.xcell8_q)={vdd} v(x1.xcell8_qb)=0
+.ic v(x1.xcell9_q)=0 v(x1.xcell9_qb)={vdd}
+.ic v(x1.xcell10_q)={vdd} v(x1.xcell10_qb)=0
+.ic v(x1.xcell11_q)=0 v(x1.xcell11_qb)={vdd}
+.ic v(x1.xcell12_q)={vdd} v(x1.xcell12_qb)=0
+.ic v(x1.xcell13_q)=0 v(x1.xcell13_qb)={vdd}
+.ic v(x1.xcell14_q)={vdd} v(x1.xcell14_qb)=0
+.ic v(x1.xcell15_q)=0 v(x1.xcell15_qb)={vdd}
 
 .tran 5p 2n
 .save v(saq) v(saqb)

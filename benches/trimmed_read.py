@@ -4,15 +4,23 @@
 # ----------------------------------------------------------------------------
 """Command bench: one run is one die (one mismatch sample).
 
-The trim search runs at trim_vdd and trim_temp on the corner's process. At a
-code it reads every word of an array preset to the checkerboard, then to its
-inverse. Pass and fail are monotonic in the code, so code 0 and then a
-bisection find the tester's first passing code. The chosen code is that
-code plus one guard step.
-The macro then writes and reads the pattern at the corner with that code.
+The probe runs at trim_vdd and trim_temp on the corner's process, as the
+tester does. Two words preset to 0x5555 and 0xAAAA put both polarities on
+every column. They are read at code 0, then the TRIM pins step up between
+cycles and they are read at every code to 7, 16 reads in one ngspice
+session. The search takes the first passing code upward from code 0 in that
+table, and the chosen code is that code plus one guard step. A die whose
+first passing code is 7, or that never passes, is rejected. The macro then
+writes and reads the pattern at the corner with the chosen code.
+
+The probe leaves out what the final pattern covers: it reads only words 0
+and 1, so a weak cell in another row is seen only by the final run, and its
+words are preset by .ic, so no write comes before a probe read. Noise is
+not simulated in either run.
 """
 
 import os
+import resource
 import pathlib
 import re
 import subprocess
@@ -54,11 +62,25 @@ def header_at(source, vdd, temp, target):
     return target
 
 
-def preset_reads(inverse):
-    words = range(pattern.WORDS)
-    preset = {w: pattern.checkerboard(w, inverse) for w in words}
-    sequence = [pattern.Access(False, w, preset[w]) for w in words]
-    return preset, sequence
+def probe_sequence():
+    """Words 0 and 1 read at every code, lowest code first."""
+    sequence, codes = [], []
+    for code in range(CODES):
+        for word in (0, 1):
+            sequence.append(pattern.Access(False, word, pattern.checkerboard(word)))
+            codes.append(code)
+    return sequence, codes
+
+
+def stepped_trim(text, codes):
+    """Replaces the deck's static TRIM sources by ones that follow codes."""
+    for bit in range(3):
+        static = [line for line in text.splitlines() if line.startswith(f"vtrim{bit} ")]
+        if len(static) != 1:
+            raise BenchError(f"no single source vtrim{bit} in the probe deck")
+        levels = [code >> bit & 1 for code in codes]
+        text = text.replace(static[0], f"vtrim{bit} trim{bit}_s 0 {macro_deck.pwl(levels, None)}")
+    return text
 
 
 def simulate(name, text, workdir):
@@ -77,42 +99,46 @@ def simulate(name, text, workdir):
 
 
 def includes(workdir):
+    """The signoff netlist, then the block files that it does not hold.
+
+    The netlist carries the drawn column's extraction, so the schematic
+    sram_column is left out.
+    """
     netlist = environment("SIGNOFF_NETLIST")
-    blocks = [str(ROOT / "spice" / f"{name}.spice") for name in macro_deck.BLOCK_FILES]
+    blocks = [str(ROOT / "spice" / f"{name}.spice") for name in macro_deck.BLOCK_FILES if name != "sram_column"]
     return [netlist] + blocks
 
 
-def passes(code, header, workdir, vdd):
-    """Every word of both presets reads correctly at this code."""
-    correct = 0
-    for inverse in (False, True):
-        preset, sequence = preset_reads(inverse)
-        name = f"search_code{code}_{'inverse' if inverse else 'checkerboard'}"
-        text = macro_deck.deck(f"{name}: trim search read", sequence, code, macro_deck.macro_saves(False),
-                               f"{name}.dat", preset=preset, header=[header], includes=includes(workdir))
-        data = macro_check.read_wrdata(str(simulate(name, text, workdir)))
-        correct += macro_check.score(data, sequence, vdd)["bits"]
-    total = 2 * pattern.WORDS * pattern.BITS
-    print(f"search_code{code}_bits = {correct}")
-    return correct == total
+def probe(header, workdir, vdd):
+    """Pass or fail of each code: both words read correctly on every column."""
+    sequence, codes = probe_sequence()
+    preset = {w: pattern.checkerboard(w) for w in range(pattern.WORDS)}
+    text = macro_deck.deck("probe: words 0 and 1 read at every code, TRIM stepped between cycles", sequence, 0,
+                           macro_deck.macro_saves(False), "probe.dat", preset=preset, header=[header],
+                           includes=includes(workdir), drawn=True)
+    data = macro_check.read_wrdata(str(simulate("probe", stepped_trim(text, codes), workdir)))
+    table = []
+    for code in range(CODES):
+        first = codes.index(code)
+        reads = [a for a, c in zip(sequence, codes) if c == code]
+        bits = macro_check.score(data, reads, vdd, first_cycle=first)["bits"]
+        print(f"probe_code{code}_bits = {bits}")
+        table.append(bits == len(reads) * pattern.BITS)
+    return table
 
 
-def first_passing_code(test):
-    """Least code that passes; CODES when none does.
+def first_passing_code(table):
+    """Least passing code, searched upward from 0; CODES when none passes."""
+    for code, passed in enumerate(table):
+        if passed:
+            return code
+    return CODES
 
-    Code 0 is tried first, as the tester's first step, and a bisection of
-    codes 1 to 7 follows only when it fails, so at most four codes are run.
-    """
-    if test(0):
-        return 0
-    low, high = 1, CODES
-    while low < high:
-        middle = (low + high) // 2
-        if test(middle):
-            high = middle
-        else:
-            low = middle + 1
-    return low
+
+def non_monotonic(table):
+    """Codes that fail above a passing code."""
+    first = first_passing_code(table)
+    return sum(1 for passed in table[first:] if not passed)
 
 
 def main():
@@ -123,9 +149,12 @@ def main():
     trim_temp = float(environment("SIGNOFF_TRIM_TEMP"))
 
     trim_header = header_at(corner_header, trim_vdd, trim_temp, workdir / "trim_header.spice")
-    first = first_passing_code(lambda code: passes(code, str(trim_header), workdir, trim_vdd))
+    table = probe(str(trim_header), workdir, trim_vdd)
+    first = first_passing_code(table)
     rejected = first >= CODES - 1
     chosen = min(first + 1, CODES - 1)
+    print(f"probe_pass_mask = {sum(1 << code for code, passed in enumerate(table) if passed)}")
+    print(f"probe_non_monotonic = {non_monotonic(table)}")
     print(f"first_code = {first}")
     print(f"trim_code = {chosen}")
     print(f"rejected = {int(rejected)}")
@@ -143,6 +172,8 @@ def main():
     print(f"split_mv = {split:.2f}")
     print(f"se_read_min = {figures['se_read_min']}")
     print(f"se_read_max = {figures['se_read_max']}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

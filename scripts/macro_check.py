@@ -23,9 +23,14 @@ SEQUENCES = {
     "march":      (pattern.march,        pattern.CYCLE_NS),
     "address":    (pattern.address_pass, pattern.CYCLE_NS),
     "long_clock": (pattern.long_clock,   pattern.LONG_CYCLE_NS),
+    "trim":       (pattern.trim_sweep,   pattern.CYCLE_NS),
+    "reread":     (pattern.reread,       pattern.CYCLE_NS),
 }
 SAMPLE_BEFORE_RISE_NS = 0.5
+TAIL_ONSET = 0.25
+ROW_OPEN_FRACTION = 0.1
 NS = 1e-9
+PS = 1e-12
 
 
 class CheckError(Exception):
@@ -85,6 +90,15 @@ def crossings(time, wave, level, start, stop, rising=None):
     return found
 
 
+def cycle_bounds(time, cycle, cycle_ns):
+    """Rise of a cycle and of the next, s; the data must reach the second."""
+    rise = pattern.rise_time(cycle, cycle_ns) * NS
+    end = rise + cycle_ns * NS
+    if end > time[-1] * (1 + 1e-9):
+        raise CheckError(f"the data stops at {time[-1] / NS:.2f} ns, before cycle {cycle} ends")
+    return rise, end
+
+
 def integrate(y, x):
     return float(np.sum((y[1:] + y[:-1]) * np.diff(x)) / 2)
 
@@ -99,25 +113,22 @@ def score(data, sequence, vdd, first_cycle=0, cycle_ns=pattern.CYCLE_NS):
     half = vdd / 2
 
     correct = 0
+    read_bits = []
     worst_access = 0.0
     energies = []
     pulses_read = []
     pulses_write = 0
     previous = None
     for offset, access in enumerate(sequence):
-        cycle = first_cycle + offset
-        rise = pattern.rise_time(cycle, cycle_ns) * NS
-        end = rise + cycle_ns * NS
-        if end > time[-1] * (1 + 1e-9):
-            raise CheckError(f"the data stops at {time[-1] / NS:.2f} ns, before cycle {cycle} ends")
+        rise, end = cycle_bounds(time, first_cycle + offset, cycle_ns)
 
-        if sense is not None:
+        if sense is not None and not access.idle:
             count = len(crossings(time, sense, half, rise, end, rising=True))
             if access.write:
                 pulses_write += count
             else:
                 pulses_read.append(count)
-        if access.write:
+        if access.write or access.idle:
             continue
 
         window = (time >= rise) & (time <= end)
@@ -129,22 +140,25 @@ def score(data, sequence, vdd, first_cycle=0, cycle_ns=pattern.CYCLE_NS):
         clock_edge = clock_edges[0]
         sample = end - SAMPLE_BEFORE_RISE_NS * NS
         word = 0
+        read_bits.append(0)
         for bit, wave in enumerate(outputs):
             one = float(np.interp(sample, time, wave)) > half
             word |= int(one) << bit
             expected = access.data >> bit & 1
             if one == bool(expected):
                 correct += 1
+                read_bits[-1] += 1
             if previous is not None and (previous >> bit & 1) != expected:
                 edges = crossings(time, wave, half, clock_edge, sample, rising=bool(expected))
                 delay = edges[0] - clock_edge if edges else sample - clock_edge
                 worst_access = max(worst_access, delay)
         previous = word
 
-    reads = sum(1 for access in sequence if not access.write)
     return {
         "bits": correct,
-        "bits_of": reads * pattern.BITS,
+        "bits_of": len(read_bits) * pattern.BITS,
+        "read_bits": read_bits,
+        "read_pulses": pulses_read if sense is not None else None,
         "access_ns": worst_access / NS,
         "energy_pj": (sum(energies) / len(energies) / 1e-12) if energies else math.nan,
         "se_read_min": min(pulses_read) if pulses_read else None,
@@ -169,7 +183,8 @@ def bit_line_swing(data, sequence, vdd, first_cycle=0, cycle_ns=pattern.CYCLE_NS
 
 
 def split_at_sense(data, sequence, vdd, first_cycle=0, cycle_ns=pattern.CYCLE_NS):
-    """Least bit-line split at SE over all columns and reads, mV.
+    """Least bit-line split over all columns and reads, mV, where SE rises
+    through a quarter of the supply and the tail starts to conduct.
 
     Signed toward the stored data, so a split of the wrong sign is negative.
     A read with no SE edge fails.
@@ -183,7 +198,7 @@ def split_at_sense(data, sequence, vdd, first_cycle=0, cycle_ns=pattern.CYCLE_NS
         if access.write:
             continue
         rise = pattern.rise_time(first_cycle + offset, cycle_ns) * NS
-        edges = crossings(time, sense, vdd / 2, rise, rise + cycle_ns / 2 * NS, rising=True)
+        edges = crossings(time, sense, vdd * TAIL_ONSET, rise, rise + cycle_ns / 2 * NS, rising=True)
         if not edges:
             raise CheckError(f"no SE edge in the read at {rise / NS:.2f} ns")
         for bit in range(pattern.BITS):
@@ -193,6 +208,210 @@ def split_at_sense(data, sequence, vdd, first_cycle=0, cycle_ns=pattern.CYCLE_NS
     if least == math.inf:
         raise CheckError("no read in the sequence")
     return least * 1e3
+
+
+# ----------------------------------------------------------------------------
+# Word lines, precharge and the cut
+# ----------------------------------------------------------------------------
+
+def word_lines(data):
+    return [column(data, f"v(xdut.wl{row})") for row in range(pattern.WORDS)]
+
+
+def first_edge(time, wave, level, start, stop, rising, what):
+    edges = crossings(time, wave, level, start, stop, rising=rising)
+    if not edges:
+        raise CheckError(f"{what} between {start / NS:.2f} and {stop / NS:.2f} ns")
+    return edges[0]
+
+
+def word_line_pulses(data, sequence, vdd, first_cycle=0, cycle_ns=pattern.CYCLE_NS):
+    """Cycles whose word lines rise other than once in all, or at all with CE low."""
+    time = column(data, "time")
+    rows = word_lines(data)
+    wrong = 0
+    for offset, access in enumerate(sequence):
+        rise, end = cycle_bounds(time, first_cycle + offset, cycle_ns)
+        total = sum(len(crossings(time, wave, vdd / 2, rise, end, rising=True)) for wave in rows)
+        if total != (0 if access.idle else 1):
+            wrong += 1
+    return wrong
+
+
+def spans(time, wave, level, above):
+    """Intervals where wave is above (or below) level, ends interpolated."""
+    inside = wave > level if above else wave < level
+    found = []
+    start = time[0] if inside[0] else None
+    for k in range(1, len(time)):
+        if inside[k] == inside[k - 1]:
+            continue
+        a, b = wave[k - 1] - level, wave[k] - level
+        edge = time[k - 1] + (time[k] - time[k - 1]) * (-a) / (b - a)
+        if inside[k]:
+            start = edge
+        else:
+            found.append((start, edge))
+            start = None
+    if start is not None:
+        found.append((start, time[-1]))
+    return found
+
+
+def union(intervals):
+    merged = []
+    for start, stop in sorted(intervals):
+        if merged and start <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], stop))
+        else:
+            merged.append((start, stop))
+    return merged
+
+
+def intersection(first, second):
+    """Overlaps of two sorted lists of disjoint intervals."""
+    found = []
+    i = j = 0
+    while i < len(first) and j < len(second):
+        start = max(first[i][0], second[j][0])
+        stop = min(first[i][1], second[j][1])
+        if start < stop:
+            found.append((start, stop))
+        if first[i][1] < second[j][1]:
+            i += 1
+        else:
+            j += 1
+    return found
+
+
+def precharge_overlap(data, sequence, vdd, first_cycle=0, cycle_ns=pattern.CYCLE_NS):
+    """Longest time with PCB below half the supply while any row is above
+    a tenth of it, ps, from the low phase before the first cycle."""
+    time = column(data, "time")
+    precharge = column(data, "v(xdut.pcb)")
+    rows = word_lines(data)
+    cycle_bounds(time, first_cycle + len(sequence) - 1, cycle_ns)
+    start = (pattern.rise_time(first_cycle, cycle_ns) - cycle_ns / 2) * NS
+    stop = pattern.rise_time(first_cycle + len(sequence), cycle_ns) * NS
+    window = (time >= start) & (time <= stop)
+    t = time[window]
+    open_rows = union([span for wave in rows for span in spans(t, wave[window], ROW_OPEN_FRACTION * vdd, True)])
+    precharging = spans(t, precharge[window], vdd / 2, False)
+    overlaps = intersection(open_rows, precharging)
+    return max((stop - start for start, stop in overlaps), default=0.0) / PS
+
+
+def kick(data, sequence, vdd, first_cycle=0, cycle_ns=pattern.CYCLE_NS):
+    """Largest move of column 0's high bit line in a read, from its level
+    when the row rises to PCB falling, mV."""
+    time = column(data, "time")
+    precharge = column(data, "v(xdut.pcb)")
+    true_line, false_line = column(data, "v(xdut.bl0)"), column(data, "v(xdut.blb0)")
+    rows = word_lines(data)
+    half = vdd / 2
+    worst = 0.0
+    for offset, access in enumerate(sequence):
+        if access.write or access.idle:
+            continue
+        rise, end = cycle_bounds(time, first_cycle + offset, cycle_ns)
+        opened = first_edge(time, rows[access.address], half, rise, end, True,
+                            f"word line {access.address} does not rise")
+        closed = first_edge(time, precharge, half, opened, end, False, "PCB does not fall")
+        high = true_line if access.data & 1 else false_line
+        level = float(np.interp(opened, time, high))
+        window = (time >= opened) & (time <= closed)
+        if np.any(window):
+            worst = max(worst, float(np.max(np.abs(high[window] - level))))
+    return worst * 1e3
+
+
+def cut_delay(data, sequence, vdd, first_cycle=0, cycle_ns=pattern.CYCLE_NS):
+    """Worst delay from SE rising to the selected row falling, over the reads, ps."""
+    time = column(data, "time")
+    sense = column(data, "v(xdut.se)")
+    rows = word_lines(data)
+    half = vdd / 2
+    worst = -math.inf
+    for offset, access in enumerate(sequence):
+        if access.write or access.idle:
+            continue
+        rise, end = cycle_bounds(time, first_cycle + offset, cycle_ns)
+        fired = first_edge(time, sense, half, rise, end, True, "SE does not rise")
+        row = rows[access.address]
+        opened = first_edge(time, row, half, rise, end, True, f"word line {access.address} does not rise")
+        closed = first_edge(time, row, half, opened, end, False, f"word line {access.address} does not fall")
+        worst = max(worst, closed - fired)
+    if worst == -math.inf:
+        raise CheckError("no read in the sequence")
+    return worst / PS
+
+
+# ----------------------------------------------------------------------------
+# Sense-enable delay: history and trim codes
+# ----------------------------------------------------------------------------
+
+def sense_delays(data, sequence, vdd, first_cycle=0, cycle_ns=pattern.CYCLE_NS):
+    """DWL rising to SE rising in each read, ps; None in other cycles."""
+    time = column(data, "time")
+    dummy = column(data, "v(xdut.dwl)")
+    sense = column(data, "v(xdut.se)")
+    half = vdd / 2
+    delays = []
+    for offset, access in enumerate(sequence):
+        rise, end = cycle_bounds(time, first_cycle + offset, cycle_ns)
+        if access.write or access.idle:
+            delays.append(None)
+            continue
+        start = first_edge(time, dummy, half, rise, end, True, "DWL does not rise")
+        fired = first_edge(time, sense, half, start, end, True, "SE does not rise after DWL")
+        delays.append((fired - start) / PS)
+    return delays
+
+
+def history_delays(sequence, delays):
+    """SE delay of the first read after a write, after a read and after at
+    least two idle cycles, all at one code."""
+    found = {}
+    for index in range(1, len(sequence)):
+        access = sequence[index]
+        if access.write or access.idle:
+            continue
+        before = sequence[index - 1]
+        if before.idle:
+            if index < 2 or not sequence[index - 2].idle:
+                continue
+            kind = "idle"
+        else:
+            kind = "write" if before.write else "read"
+        found.setdefault(kind, index)
+    missing = [kind for kind in ("write", "read", "idle") if kind not in found]
+    if missing:
+        raise CheckError(f"no read after {missing[0]} cycles in the sequence")
+    if len({sequence[index].trim for index in found.values()}) != 1:
+        raise CheckError("the history reads do not share one trim code")
+    return {kind: delays[index] for kind, index in found.items()}
+
+
+def code_steps(codes, delays):
+    """SE delay of reads at codes 0 to 7 in order, and the steps between them."""
+    if list(codes) != list(range(pattern.CODES)):
+        raise CheckError(f"the trim reads run through codes {list(codes)}, not 0 to {pattern.CODES - 1}")
+    return [after - before for before, after in zip(delays, delays[1:])]
+
+
+def trim_lines(data, sequence, vdd, first_cycle, cycle_ns):
+    """History and code figures of the trim sequence."""
+    delays = sense_delays(data, sequence, vdd, first_cycle, cycle_ns)
+    count = len(pattern.trim_history())
+    history = history_delays(sequence[:count], delays[:count])
+    codes = [access.trim for access in sequence[count:]]
+    steps = code_steps(codes, delays[count:])
+    lines = [f"se_after_{kind}_ps = {history[kind]:.2f}" for kind in ("write", "read", "idle")]
+    lines.append(f"history_spread_ps = {max(history.values()) - min(history.values()):.2f}")
+    lines += [f"se_code{code}_ps = {delay:.2f}" for code, delay in zip(codes, delays[count:])]
+    lines.append(f"trim_steps_not_rising = {sum(1 for step in steps if step <= 0)}")
+    lines.append(f"trim_least_step_ps = {min(steps):.2f}")
+    return lines
 
 
 def report(data, names, vdd):
@@ -207,6 +426,11 @@ def report(data, names, vdd):
     for name in names:
         make, cycle_ns = SEQUENCES[name]
         sequence = make()
+        if name == "trim":
+            lines += trim_lines(data, sequence, vdd, first, cycle_ns)
+            first += len(sequence)
+            continue
+
         figures = score(data, sequence, vdd, first, cycle_ns)
         if name == "march":
             lines.append(f"correct_bits = {figures['bits']}")
@@ -214,8 +438,21 @@ def report(data, names, vdd):
             lines.append(f"energy_pj = {figures['energy_pj']:.4f}")
             if "v(xdut.bl0)" in data:
                 lines.append(f"bl_swing_mv = {bit_line_swing(data, sequence, vdd, first, cycle_ns):.1f}")
+            lines.append(f"kick_mv = {kick(data, sequence, vdd, first, cycle_ns):.1f}")
+            lines.append(f"cut_ps = {cut_delay(data, sequence, vdd, first, cycle_ns):.1f}")
+        elif name == "reread":
+            # The second read leaves Q as it was, so a read that never
+            # sensed would score correct. Its one SE pulse is required.
+            column(data, "v(xdut.se)")
+            if figures["read_pulses"][-1] != 1:
+                raise CheckError(f"the second read has {figures['read_pulses'][-1]} SE pulses, not 1")
+            lines.append(f"reread_bits = {figures['bits']}")
+            lines.append(f"reread_second_bits = {figures['read_bits'][-1]}")
         else:
             lines.append(f"{name}_bits = {figures['bits']}")
+        if name in ("march", "long_clock"):
+            lines.append(f"{name}_wl_pulse_errors = {word_line_pulses(data, sequence, vdd, first, cycle_ns)}")
+            lines.append(f"{name}_pcb_overlap_ps = {precharge_overlap(data, sequence, vdd, first, cycle_ns):.1f}")
         if figures["se_read_min"] is not None:
             lines.append(f"{name}_se_read_min = {figures['se_read_min']}")
             lines.append(f"{name}_se_read_max = {figures['se_read_max']}")

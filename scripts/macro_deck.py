@@ -13,13 +13,20 @@ def pin_levels(sequence):
     """Logic level of each input pin, cycle by cycle."""
     levels = {pin: [] for pin in INPUT_PINS}
     for access in sequence:
-        levels["CE"].append(1)
+        levels["CE"].append(0 if access.idle else 1)
         levels["WE"].append(1 if access.write else 0)
         for bit in range(4):
             levels[f"A{bit}"].append(access.address >> bit & 1)
         for bit in range(pattern.BITS):
             levels[f"D{bit}"].append(access.data >> bit & 1 if access.write else 0)
     return levels
+
+
+def trim_codes(sequence, trim):
+    """TRIM cycle by cycle, or None when no access sets its own code."""
+    if all(access.trim is None for access in sequence):
+        return None
+    return [trim if access.trim is None else access.trim for access in sequence]
 
 
 def pwl(levels, after_rise_ns, cycle_ns=pattern.CYCLE_NS):
@@ -40,13 +47,15 @@ def stop_time(sequence, cycle_ns=pattern.CYCLE_NS):
 
 
 def deck(title, sequence, trim, saves, data_file, after_rise_ns=None, preset=None,
-         includes=None, header=None, max_step_ps=500, cycle_ns=pattern.CYCLE_NS, drawn=False):
+         includes=None, header=None, max_step_ps=500, cycle_ns=pattern.CYCLE_NS, drawn=False,
+         options=()):
     """The macro under a sequence of accesses, from kit buffers on a bench supply.
 
     preset maps word -> value and sets every cell by .ic before the first cycle;
     drawn names column 15's cells as in its flat extraction.
     includes lists block files; header and includes are absolute paths in a
-    command bench, and $ROOT paths in a signoff deck.
+    command bench, and $ROOT paths in a signoff deck. options are added to
+    the solver's.
     """
     lines = [f"* {title}", ""]
     if header:
@@ -56,7 +65,7 @@ def deck(title, sequence, trim, saves, data_file, after_rise_ns=None, preset=Non
 
     # KLU halves the run time of a macro deck, whose 18000 equations make the
     # solve as costly as the device evaluation.
-    lines += ["", "* solver", ".option klu"]
+    lines += ["", "* solver", ".option klu"] + [f".option {option}" for option in options]
 
     lines += ["", "* supplies: the macro's own, and one for bench drivers and loads",
               "vmacro vdd_m 0 {vdd}", "vbench vdd_b 0 {vdd}", ""]
@@ -71,9 +80,13 @@ def deck(title, sequence, trim, saves, data_file, after_rise_ns=None, preset=Non
         name = pin.lower()
         lines.append(f"v{name} {name}_s 0 {pwl(levels, after_rise_ns, cycle_ns)}")
         lines.append(f"xb{name} {name}_s 0 0 vdd_b vdd_b {name} sky130_fd_sc_hd__buf_2")
+    codes = trim_codes(sequence, trim)
     for bit in range(3):
-        level = "{vdd}" if trim >> bit & 1 else "0"
-        lines.append(f"vtrim{bit} trim{bit}_s 0 {level}")
+        if codes is None:
+            source = "{vdd}" if trim >> bit & 1 else "0"
+        else:
+            source = pwl([code >> bit & 1 for code in codes], after_rise_ns, cycle_ns)
+        lines.append(f"vtrim{bit} trim{bit}_s 0 {source}")
         lines.append(f"xbtrim{bit} trim{bit}_s 0 0 vdd_b vdd_b trim{bit} sky130_fd_sc_hd__buf_2")
 
     pins = (["clk", "ce", "we"] + [f"a{b}" for b in range(4)] + [f"d{b}" for b in range(pattern.BITS)]

@@ -23,6 +23,8 @@ class Access:
     write: bool
     address: int
     data: int
+    trim: int | None = None
+    idle: bool = False
 
 
 def checkerboard(word, inverse=False):
@@ -63,6 +65,41 @@ def long_clock():
     return [Access(True, 0, first), Access(True, 1, second),
             Access(False, 0, first), Access(False, 1, second),
             Access(True, 0, first ^ MASK), Access(False, 0, first ^ MASK)]
+
+
+# ----------------------------------------------------------------------------
+# Timer history, trim codes and a repeated read
+# ----------------------------------------------------------------------------
+
+HISTORY_TRIM = 3
+CODES = 8
+TIMED_WORD = 6
+
+
+def trim_history():
+    """One word read at one code after a write, after a read, and after two
+    cycles with CE low."""
+    value = unique_word(TIMED_WORD)
+    read = Access(False, TIMED_WORD, value, trim=HISTORY_TRIM)
+    idle = Access(False, TIMED_WORD, 0, trim=HISTORY_TRIM, idle=True)
+    return [Access(True, TIMED_WORD, value, trim=HISTORY_TRIM), read, read, idle, idle, read]
+
+
+def trim_codes():
+    """The same word read once at each code, upward."""
+    value = unique_word(TIMED_WORD)
+    return [Access(False, TIMED_WORD, value, trim=code) for code in range(CODES)]
+
+
+def trim_sweep():
+    return trim_history() + trim_codes()
+
+
+def reread():
+    """A word written once and read twice back to back."""
+    value = unique_word(TIMED_WORD)
+    return [Access(True, TIMED_WORD, value), Access(False, TIMED_WORD, value),
+            Access(False, TIMED_WORD, value)]
 
 
 def rise_time(cycle, cycle_ns=CYCLE_NS):

@@ -2,9 +2,10 @@
 * ctrl.spice: input latches and access phase generator
 * ----------------------------------------------------------------------------
 *
-* The latches stay closed until DWL is low, not just until CLK falls, so the
-* next cycle's WE, A and D cannot reach the decoder, the write drivers or the
-* timer enable while a word line of this cycle is still high.
+* The latches stay closed until DWL and the row enable are low, not just
+* until CLK falls, so the next cycle's WE, A and D cannot reach the decoder,
+* the write drivers or the timer enable while a word line of this cycle is
+* still high.
 
 .subckt ctrl CLK CE WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
@@ -58,7 +59,7 @@ xld15   D15 HOLD VSS VSS VDD VDD DIN15 sky130_fd_sc_hd__dlxtn_1
 
 * WLEN waits for PCB itself, so the word lines never open onto a bit line
 * that is still being pulled up. It falls straight from CLK.
-* and3_4: 17 nand3 inputs and the enables below
+* and3_4: five predecode nand3 inputs and the enables below
 xwlen   CLK CEL PCB VSS VSS VDD VDD WLEN sky130_fd_sc_hd__and3_4
 
 * and2_4: 16 write-driver enables

@@ -72,7 +72,7 @@ xcomp7  THERM7B THERM7  VDD VSS  inv
 
 * The copy starts from the dummy predecode line, as the dummy word line does,
 * so the rows' own predecode, row gate and driver stand against the dummy
-* row's in the timer path. Its ramp sees the seven loads of code 0, all off,
+* row's in the timer path. Its ramp sees six of the timer's seven off loads
 * and the same two drivers.
 * ROWEN falls only when COPYIN falls; the rows themselves fall from the
 * predecoded lines.
@@ -84,7 +84,12 @@ xcload3  RAMPC VDD VSS  trim_cap
 xcload4  RAMPC VDD VSS  trim_cap
 xcload5  RAMPC VDD VSS  trim_cap
 xcload6  RAMPC VDD VSS  trim_cap
-xcload7  RAMPC VDD VSS  trim_cap
+
+* One load on, and one fewer off, hold the rows back by about one step.
+* Codes 0 and 1 then leave almost no split where the tail starts to
+* conduct, and a die passes from code 2 (about 50 mV at tt, 1.62 V), so the
+* search binds on every die.
+xcextra  RAMPC VSS VSS  trim_cap
 
 xcdriver  RAMPC ROWEN VDD VSS  se_driver
 xcdummy   RAMPC CUTC VDD VSS   se_driver

@@ -102,9 +102,9 @@ def test_every_read_after_the_first_flips_all_outputs():
 def test_file_round_trip_and_report(tmp_path):
     sequence = pattern.march()
     path = tmp_path / "run.dat"
-    write_file(path, synthetic(sequence))
+    write_file(path, timed_run(sequence))
     lines = macro_check.report(macro_check.read_wrdata(str(path)), ["march"], VDD)
-    assert "correct_bits = 512" in lines
+    assert "correct_bits = 512" in lines and "cut_ps = 100.0" in lines
 
 
 def test_missing_file_fails(tmp_path):
@@ -163,7 +163,40 @@ def with_bit_lines(sequence, data, split_v=0.1, se_at_ns=1.2, wrong_column=None,
 def test_split_is_the_known_drop():
     sequence = pattern.march()
     data = with_bit_lines(sequence, synthetic(sequence), split_v=0.1)
-    assert macro_check.split_at_sense(data, sequence, VDD) == pytest.approx(100, abs=2)
+    # SE steps between two samples, so its quarter point lies 3/4 of a
+    # sample before the step, while the lines part at 100 mV per 0.7 ns
+    expected = 100 * (0.7e-9 - 0.75 * STEP) / 0.7e-9
+    assert macro_check.split_at_sense(data, sequence, VDD) == pytest.approx(expected, abs=0.5)
+
+
+def test_split_is_taken_where_the_tail_starts_to_conduct():
+    sequence = pattern.march()
+    data = with_bit_lines(sequence, synthetic(sequence), split_v=0.1)
+    time = data["time"]
+    sense = np.zeros_like(time)
+    for cycle, access in enumerate(sequence):
+        if access.write:
+            continue
+        rise = pattern.rise_time(cycle) * 1e-9
+        # SE ramps over 0.7 ns from the old fire time; the quarter point is
+        # 0.175 ns in, where the bit lines have parted by 100 * (1.375 - 0.5) / 0.7 mV
+        fire = rise + 1.2e-9
+        ramp = np.clip((time - fire) / 0.7e-9, 0, 1)
+        window = (time >= rise) & (time < rise + 5e-9)
+        sense[window] = VDD * ramp[window]
+    data["v(xdut.se)"] = sense
+    for bit in range(pattern.BITS):
+        for name in (f"v(xdut.bl{bit})", f"v(xdut.blb{bit})"):
+            wave = data[name]
+            for cycle, access in enumerate(sequence):
+                if access.write:
+                    continue
+                rise = pattern.rise_time(cycle) * 1e-9
+                window = (time >= rise) & (time < rise + 5e-9)
+                low = wave[window] < VDD
+                drop = np.clip((time[window] - rise - 0.5e-9) / 0.7e-9, 0, None) * 0.1
+                wave[window] = np.where(low, VDD - drop, VDD)
+    assert macro_check.split_at_sense(data, sequence, VDD) == pytest.approx(100 * 0.875 / 0.7, abs=2)
 
 
 def test_split_takes_the_weakest_column():
@@ -230,9 +263,314 @@ def test_long_clock_counts_a_second_sense_pulse():
 
 
 def test_long_clock_report_and_mixed_periods(tmp_path):
-    sequence, data = long_clock_run()
+    sequence = pattern.long_clock()
+    data = timed_run(sequence, cycle_ns=pattern.LONG_CYCLE_NS)
     lines = macro_check.report(data, ["long_clock"], VDD)
     assert "long_clock_bits = 48" in lines and "long_clock_se_read_max = 1" in lines
+    assert "long_clock_wl_pulse_errors = 0" in lines and "long_clock_pcb_overlap_ps = 0.0" in lines
     with pytest.raises(macro_check.CheckError):
         macro_check.report(data, ["march", "long_clock"], VDD)
 
+
+
+# ----------------------------------------------------------------------------
+# Word lines, precharge, kick and cut
+# ----------------------------------------------------------------------------
+
+EDGE = 0.1e-9
+
+
+def trapezoid(time, pulses, low=0.0, high=VDD):
+    """low to high and back with 100 ps ramps; pulses are (rise start, fall start), s."""
+    times, volts = [time[0]], [low]
+    for up, down in sorted(pulses):
+        times += [up, up + EDGE, down, down + EDGE]
+        volts += [low, high, high, low]
+    times.append(time[-1])
+    volts.append(low)
+    return np.interp(time, times, volts)
+
+
+def timed_run(sequence, change=None, cycle_ns=pattern.CYCLE_NS):
+    """Ideal macro with rows, PCB, DWL, SE and column 0's bit lines.
+
+    In a read DWL starts up 0.8 ns after CLK, the row 1.0 ns, SE 1.4 ns, and
+    the row starts down 100 ps after SE; PCB starts down 5.6 ns after CLK.
+    change maps a cycle to replaced times (ns after CLK) or extra pulses.
+    """
+    change = change or {}
+    data = synthetic(sequence, cycle_ns=cycle_ns)
+    time = data["time"]
+    rows = [[] for _ in range(pattern.WORDS)]
+    dummy, sense, precharge, true_dips, false_dips = [], [], [], [], []
+    for cycle, access in enumerate(sequence):
+        rise = pattern.rise_time(cycle, cycle_ns) * 1e-9
+        at = {"pcb_up": 0.2, "pcb_down": 5.6, "dwl": 0.8, "row_up": 1.0, "se": 1.4,
+              "row_down": 1.5 if not access.write else 5.2, "kick_mv": 0.0}
+        at.update(change.get(cycle, {}))
+        precharge.append((rise + at["pcb_up"] * 1e-9, rise + at["pcb_down"] * 1e-9))
+        for row, up, down in at.get("extra_rows", []):
+            rows[row].append((rise + up * 1e-9, rise + down * 1e-9))
+        if access.idle:
+            continue
+        dummy.append((rise + at["dwl"] * 1e-9, rise + 5.2e-9))
+        if not at.get("no_row"):
+            rows[access.address].append((rise + at["row_up"] * 1e-9, rise + at["row_down"] * 1e-9))
+        if access.write:
+            continue
+        sense.append((rise + at["se"] * 1e-9, rise + 5.2e-9))
+        low, high = (false_dips, true_dips) if access.data & 1 else (true_dips, false_dips)
+        low.append((rise + 1.0e-9, rise + at["pcb_down"] * 1e-9, 0.4))
+        if at["kick_mv"]:
+            high.append((rise + at["se"] * 1e-9, rise + at["pcb_down"] * 1e-9, at["kick_mv"] / 1e3))
+        for extra in at.get("late_dips", []):
+            high.append((rise + extra[0] * 1e-9, rise + extra[1] * 1e-9, extra[2]))
+    for row in range(pattern.WORDS):
+        data[f"v(xdut.wl{row})"] = trapezoid(time, rows[row])
+    data["v(xdut.dwl)"] = trapezoid(time, dummy)
+    data["v(xdut.se)"] = trapezoid(time, sense)
+    data["v(xdut.pcb)"] = trapezoid(time, precharge)
+    for name, dips in (("v(xdut.bl0)", true_dips), ("v(xdut.blb0)", false_dips)):
+        wave = np.full_like(time, VDD)
+        for start, stop, depth in dips:
+            wave -= trapezoid(time, [(start, stop)], high=depth)
+        data[name] = wave
+    return data
+
+
+def first_reads(sequence, count):
+    return [cycle for cycle, access in enumerate(sequence) if not access.write][:count]
+
+
+def test_one_row_a_cycle_and_no_overlap():
+    sequence = pattern.march()
+    data = timed_run(sequence)
+    assert macro_check.word_line_pulses(data, sequence, VDD) == 0
+    assert macro_check.precharge_overlap(data, sequence, VDD) == 0.0
+
+
+def test_row_rising_twice_or_not_at_all_is_counted():
+    sequence = pattern.march()
+    read = first_reads(sequence, 1)[0]
+    # a second row after CLK falls in one read, and no row in one write
+    change = {read: {"extra_rows": [(5, 6.0, 6.5)]}, 3: {"no_row": True}}
+    assert macro_check.word_line_pulses(timed_run(sequence, change), sequence, VDD) == 2
+
+
+def test_row_in_an_idle_cycle_is_counted():
+    sequence = pattern.trim_sweep()
+    idle = next(cycle for cycle, access in enumerate(sequence) if access.idle)
+    assert macro_check.word_line_pulses(timed_run(sequence), sequence, VDD) == 0
+    data = timed_run(sequence, {idle: {"extra_rows": [(0, 1.0, 1.5)]}})
+    assert macro_check.word_line_pulses(data, sequence, VDD) == 1
+
+
+def test_precharge_overlap_is_the_known_time():
+    sequence = pattern.march()
+    read = first_reads(sequence, 1)[0]
+    # the row is above a tenth until 90 ps into its fall, PCB below half 50 ps
+    # into its own: a fall that starts 60 ps after PCB's overlaps by 100 ps
+    data = timed_run(sequence, {read: {"row_down": 5.66}})
+    assert macro_check.precharge_overlap(data, sequence, VDD) == pytest.approx(100, abs=1)
+
+
+def test_precharge_overlap_takes_the_worst_in_either_order():
+    sequence = pattern.march()
+    first, second = first_reads(sequence, 2)
+    for short, long in ((first, second), (second, first)):
+        change = {short: {"row_down": 5.66}, long: {"row_down": 5.86}}
+        data = timed_run(sequence, change)
+        assert macro_check.precharge_overlap(data, sequence, VDD) == pytest.approx(300, abs=1)
+
+
+def test_row_opening_before_precharge_ends_overlaps():
+    sequence = pattern.march()
+    # PCB starts up 0.2 ns after CLK and is below half until 250 ps; a row
+    # above a tenth from 110 ps overlaps it by 140 ps
+    data = timed_run(sequence, {4: {"row_up": 0.1}})
+    assert macro_check.precharge_overlap(data, sequence, VDD) == pytest.approx(140, abs=1)
+
+
+def test_kick_is_the_high_line_move():
+    sequence = pattern.march()
+    read = first_reads(sequence, 1)[0]
+    data = timed_run(sequence, {read: {"kick_mv": 80}})
+    # the low line falls 400 mV in every read and must not count
+    assert macro_check.kick(data, sequence, VDD) == pytest.approx(80, abs=0.5)
+
+
+def test_kick_takes_the_worst_in_either_order():
+    sequence = pattern.march()
+    first, second = first_reads(sequence, 2)
+    for small, large in ((first, second), (second, first)):
+        data = timed_run(sequence, {small: {"kick_mv": 40}, large: {"kick_mv": 150}})
+        assert macro_check.kick(data, sequence, VDD) == pytest.approx(150, abs=0.5)
+
+
+def test_kick_ends_at_precharge():
+    sequence = pattern.march()
+    read = first_reads(sequence, 1)[0]
+    data = timed_run(sequence, {read: {"late_dips": [(5.8, 6.5, 0.3)]}})
+    assert macro_check.kick(data, sequence, VDD) == pytest.approx(0, abs=0.5)
+
+
+def test_cut_delay_is_the_known_time():
+    sequence = pattern.march()
+    # SE and the row have equal ramps, so the 50% points keep the 100 ps
+    assert macro_check.cut_delay(timed_run(sequence), sequence, VDD) == pytest.approx(100, abs=1)
+
+
+def test_cut_delay_takes_the_worst_in_either_order():
+    sequence = pattern.march()
+    first, second = first_reads(sequence, 2)
+    for quick, slow in ((first, second), (second, first)):
+        data = timed_run(sequence, {quick: {"row_down": 1.48}, slow: {"row_down": 1.64}})
+        assert macro_check.cut_delay(data, sequence, VDD) == pytest.approx(240, abs=1)
+
+
+def test_row_falling_before_sense_gives_a_negative_cut():
+    sequence = pattern.march()
+    data = timed_run(sequence, {cycle: {"row_down": 1.35} for cycle in first_reads(sequence, 32)})
+    assert macro_check.cut_delay(data, sequence, VDD) == pytest.approx(-50, abs=1)
+
+
+def test_row_that_stays_open_fails_the_cut():
+    sequence = pattern.march()
+    read = first_reads(sequence, 1)[0]
+    data = timed_run(sequence, {read: {"row_down": 20.0}})
+    with pytest.raises(macro_check.CheckError):
+        macro_check.cut_delay(data, sequence, VDD)
+
+
+def test_missing_row_or_precharge_fails():
+    sequence = pattern.march()
+    for name in ("v(xdut.wl7)", "v(xdut.pcb)"):
+        data = timed_run(sequence)
+        del data[name]
+        with pytest.raises(macro_check.CheckError):
+            macro_check.precharge_overlap(data, sequence, VDD)
+
+
+def test_march_report_prints_the_new_figures():
+    sequence = pattern.march()
+    lines = macro_check.report(timed_run(sequence), ["march"], VDD)
+    assert "march_wl_pulse_errors = 0" in lines and "march_pcb_overlap_ps = 0.0" in lines
+    assert "kick_mv = 0.0" in lines and "cut_ps = 100.0" in lines
+
+
+# ----------------------------------------------------------------------------
+# Sense-enable delay history and trim codes
+# ----------------------------------------------------------------------------
+
+def trim_run(delay_ps, sequence=None):
+    """The trim sequence with SE delay_ps(cycle, code) after DWL."""
+    sequence = sequence or pattern.trim_sweep()
+    change = {}
+    for cycle, access in enumerate(sequence):
+        if not access.write and not access.idle:
+            change[cycle] = {"se": 0.8 + delay_ps(cycle, access.trim) / 1e3, "row_down": 2.5}
+    return sequence, timed_run(sequence, change)
+
+
+def history_cycles():
+    sequence = pattern.trim_history()
+    after = {}
+    for cycle in range(1, len(sequence)):
+        before = sequence[cycle - 1]
+        if not sequence[cycle].write and not sequence[cycle].idle:
+            after.setdefault("idle" if before.idle else "write" if before.write else "read", cycle)
+    return after
+
+
+def test_history_spread_is_the_known_difference():
+    cycles = history_cycles()
+    assert set(cycles) == {"write", "read", "idle"}
+    extra = {cycles["write"]: 1.5, cycles["idle"]: -1.0}
+    sequence, data = trim_run(lambda cycle, code: 300 + extra.get(cycle, 0) + 33 * code)
+    lines = macro_check.report(data, ["trim"], VDD)
+    assert f"se_after_write_ps = {300 + 99 + 1.5:.2f}" in lines
+    assert "history_spread_ps = 2.50" in lines
+
+
+def test_history_spread_in_either_order():
+    cycles = history_cycles()
+    for late, early in (("write", "idle"), ("idle", "write")):
+        extra = {cycles[late]: 3.0, cycles[early]: -1.0}
+        sequence, data = trim_run(lambda cycle, code: 300 + extra.get(cycle, 0))
+        assert "history_spread_ps = 4.00" in macro_check.report(data, ["trim"], VDD)
+
+
+def test_rising_codes_have_no_bad_step():
+    sequence, data = trim_run(lambda cycle, code: 200 + 33 * code)
+    lines = macro_check.report(data, ["trim"], VDD)
+    assert "trim_steps_not_rising = 0" in lines
+    assert "trim_least_step_ps = 33.00" in lines
+    assert "se_code7_ps = 431.00" in lines
+
+
+def test_swapped_trim_bus_breaks_three_steps():
+    # TRIM0 and TRIM2 swapped: codes 0..7 give the delays of 0 4 2 6 1 5 3 7
+    swapped = [0, 4, 2, 6, 1, 5, 3, 7]
+    sequence, data = trim_run(lambda cycle, code: 200 + 33 * swapped[code])
+    lines = macro_check.report(data, ["trim"], VDD)
+    assert "trim_steps_not_rising = 3" in lines
+    assert "trim_least_step_ps = -165.00" in lines
+
+
+def test_equal_delays_count_as_not_rising():
+    sequence, data = trim_run(lambda cycle, code: 200 + 33 * min(code, 5))
+    assert "trim_steps_not_rising = 2" in macro_check.report(data, ["trim"], VDD)
+
+
+def test_read_without_sense_fails_the_trim_figures():
+    sequence, data = trim_run(lambda cycle, code: 200 + 33 * code)
+    data["v(xdut.se)"] = np.zeros_like(data["time"])
+    with pytest.raises(macro_check.CheckError):
+        macro_check.report(data, ["trim"], VDD)
+
+
+def test_missing_dummy_row_fails_the_trim_figures():
+    sequence, data = trim_run(lambda cycle, code: 200 + 33 * code)
+    del data["v(xdut.dwl)"]
+    with pytest.raises(macro_check.CheckError):
+        macro_check.report(data, ["trim"], VDD)
+
+
+def test_history_without_idle_cycles_fails():
+    sequence = [a for a in pattern.trim_history() if not a.idle]
+    with pytest.raises(macro_check.CheckError):
+        macro_check.history_delays(sequence, [300.0] * len(sequence))
+
+
+def test_codes_out_of_order_fail():
+    with pytest.raises(macro_check.CheckError):
+        macro_check.code_steps([0, 1, 2, 4, 3, 5, 6, 7], [float(k) for k in range(8)])
+
+
+# ----------------------------------------------------------------------------
+# Read after read
+# ----------------------------------------------------------------------------
+
+def test_second_read_scores_its_bits():
+    sequence = pattern.reread()
+    lines = macro_check.report(timed_run(sequence), ["reread"], VDD)
+    assert "reread_second_bits = 16" in lines and "reread_bits = 32" in lines
+
+
+def test_second_read_that_flips_a_bit_loses_it():
+    sequence = pattern.reread()
+    data = timed_run(sequence)
+    # bit 2 of the word flips in the second read
+    later = data["time"] >= (pattern.rise_time(2) + 1.5) * 1e-9
+    bit = 2
+    one = sequence[2].data >> bit & 1
+    data[f"v(q{bit})"] = np.where(later, (1 - one) * VDD, data[f"v(q{bit})"])
+    assert "reread_second_bits = 15" in macro_check.report(data, ["reread"], VDD)
+
+
+def test_second_read_without_sense_fails():
+    sequence = pattern.reread()
+    data = timed_run(sequence)
+    data["v(xdut.se)"] = np.where(data["time"] > pattern.rise_time(2) * 1e-9, 0.0, data["v(xdut.se)"])
+    with pytest.raises(macro_check.CheckError):
+        macro_check.report(data, ["reread"], VDD)

@@ -41,3 +41,41 @@ def test_hold_time_inputs_follow_the_rise():
     points = pwl_points(source_line(text, "vwe"))
     # WE falls 0.5 ns after the rise of cycle 15 (160 ns)
     assert points[1] == (160.5, "{vdd}") and points[2] == (160.6, "0")
+
+
+def test_static_trim_without_codes_in_the_sequence():
+    text = macro_deck.deck("t", pattern.march(), 6, ["v(clk)"], "t.dat")
+    assert source_line(text, "vtrim0") == "vtrim0 trim0_s 0 0"
+    assert source_line(text, "vtrim1") == "vtrim1 trim1_s 0 {vdd}"
+    assert source_line(text, "vtrim2") == "vtrim2 trim2_s 0 {vdd}"
+
+
+def test_trim_stepped_between_cycles():
+    sequence = [pattern.Access(False, 0, 0, trim=code) for code in (0, 1, 2, 5)]
+    text = macro_deck.deck("t", sequence, 3, ["v(clk)"], "t.dat")
+    # TRIM0 rises for cycle 1 (1 ns after the fall of cycle 0 at 15 ns),
+    # falls for cycle 2 and rises again for cycle 3
+    assert pwl_points(source_line(text, "vtrim0")) == [
+        (0.0, "0"), (16.0, "0"), (16.1, "{vdd}"), (26.0, "{vdd}"), (26.1, "0"), (36.0, "0"), (36.1, "{vdd}")]
+    assert pwl_points(source_line(text, "vtrim2")) == [(0.0, "0"), (36.0, "0"), (36.1, "{vdd}")]
+
+
+def test_missing_code_takes_the_deck_trim():
+    sequence = [pattern.Access(False, 0, 0, trim=7), pattern.Access(False, 0, 0)]
+    text = macro_deck.deck("t", sequence, 4, ["v(clk)"], "t.dat")
+    assert pwl_points(source_line(text, "vtrim0")) == [(0.0, "{vdd}"), (16.0, "{vdd}"), (16.1, "0")]
+    assert pwl_points(source_line(text, "vtrim2")) == [(0.0, "{vdd}")]
+
+
+def test_idle_cycles_lower_chip_enable():
+    text = macro_deck.deck("t", pattern.trim_history(), 3, ["v(clk)"], "t.dat")
+    # cycles 3 and 4 are idle: CE falls after cycle 2's fall (35 ns) and
+    # rises after cycle 4's (55 ns)
+    assert pwl_points(source_line(text, "vce")) == [
+        (0.0, "{vdd}"), (36.0, "{vdd}"), (36.1, "0"), (56.0, "0"), (56.1, "{vdd}")]
+
+
+def test_trim_sweep_reads_every_code_upward():
+    codes = [a.trim for a in pattern.trim_codes()]
+    assert codes == list(range(pattern.CODES))
+    assert all(not a.write and not a.idle for a in pattern.trim_codes())

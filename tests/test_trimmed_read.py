@@ -12,16 +12,44 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches
 import trimmed_read  # noqa: E402
 
 
-@pytest.mark.parametrize("threshold", range(0, 9))
-def test_bisection_finds_the_first_passing_code(threshold):
-    tried = []
+@pytest.mark.parametrize("first", range(0, 9))
+def test_search_takes_the_first_passing_code(first):
+    table = [code >= first for code in range(8)]
+    assert trimmed_read.first_passing_code(table) == first
+    assert trimmed_read.non_monotonic(table) == 0
 
-    def test(code):
-        tried.append(code)
-        return code >= threshold
 
-    assert trimmed_read.first_passing_code(test) == threshold
-    assert len(tried) <= 4
+def test_search_counts_a_fail_above_a_pass():
+    table = [False, False, True, False, True, True, True, True]
+    assert trimmed_read.first_passing_code(table) == 2
+    assert trimmed_read.non_monotonic(table) == 1
+
+
+def test_probe_reads_both_words_at_every_code_in_order():
+    sequence, codes = trimmed_read.probe_sequence()
+    assert len(sequence) == 16
+    assert codes == [code for code in range(8) for _ in (0, 1)]
+    assert [access.address for access in sequence[:2]] == [0, 1]
+    assert not any(access.write for access in sequence)
+    assert sequence[0].data ^ sequence[1].data == 0xFFFF
+
+
+def test_stepped_trim_follows_each_bit_of_the_code():
+    deck = "vtrim0 trim0_s 0 0\nvtrim1 trim1_s 0 0\nvtrim2 trim2_s 0 0\n"
+    codes = [0, 0, 1, 1, 6, 6]
+    text = trimmed_read.stepped_trim(deck, codes)
+    lines = text.splitlines()
+    # Inputs of cycle k change at 10 + 10 k - 5 + 1 ns: bit 0 rises for
+    # cycle 2 (26 ns) and falls for cycle 4 (46 ns), bits 1 and 2 rise at 46 ns.
+    assert "26.000n 0 26.100n {vdd} 46.000n {vdd} 46.100n 0)" in lines[0]
+    assert lines[1].endswith("46.000n 0 46.100n {vdd})")
+    assert lines[2].endswith("46.000n 0 46.100n {vdd})")
+    assert "26.000n" not in lines[2]
+
+
+def test_stepped_trim_without_a_trim_source_fails():
+    with pytest.raises(trimmed_read.BenchError):
+        trimmed_read.stepped_trim("vtrim0 trim0_s 0 0\nvtrim1 trim1_s 0 0\n", [0, 1])
 
 
 def test_header_keeps_seed_and_changes_supply_and_temperature(tmp_path):

@@ -1,0 +1,324 @@
+* input_setup: least setup of A, D and WE before CLK through the input latches
+* ----------------------------------------------------------------------------
+* input_setup.sp: input setup time of the control block
+* ----------------------------------------------------------------------------
+
+.include $ROOT/spice/ctrl.spice
+
+.option num_threads=1
+.csparam vsup = {vdd}
+
+* source lead of the data edge before the CLK edge, one per direction
+.param lead_rise = 2n
+.param lead_fall = 2n
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+
+vdd    vdd   0 {vdd}
+vss    vss   0 0
+vbench vdd_b 0 {vdd}
+
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+
+* CLK rises at 2 ns and 12 ns. Data rises before the first edge and falls
+* before the second, and each change is taken back 0.5 ns after the edge
+* (the hold time), so a latch that is still open loses the value.
+vclk  clk_s  0 pwl(0 0  2n 0  2.1n {vdd}  7n {vdd}  7.1n 0  12n 0  12.1n {vdd})
+vdata data_s 0 pwl(0 0  {2n - lead_rise} 0  {2.1n - lead_rise} {vdd}  2.5n {vdd}  2.6n 0
++                 8n 0  8.1n {vdd}  {12n - lead_fall} {vdd}  {12.1n - lead_fall} 0  12.5n 0  12.6n {vdd})
+vce   ce_s   0 {vdd}
+
+xbclk clk_s vss vss vdd_b vdd_b clk sky130_fd_sc_hd__buf_8
+xbce  ce_s  vss vss vdd_b vdd_b ce  sky130_fd_sc_hd__buf_2
+xba0   data_s vss vss vdd_b vdd_b a0   sky130_fd_sc_hd__buf_2
+xba1   data_s vss vss vdd_b vdd_b a1   sky130_fd_sc_hd__buf_2
+xba2   data_s vss vss vdd_b vdd_b a2   sky130_fd_sc_hd__buf_2
+xba3   data_s vss vss vdd_b vdd_b a3   sky130_fd_sc_hd__buf_2
+xbd0   data_s vss vss vdd_b vdd_b d0   sky130_fd_sc_hd__buf_2
+xbd1   data_s vss vss vdd_b vdd_b d1   sky130_fd_sc_hd__buf_2
+xbd2   data_s vss vss vdd_b vdd_b d2   sky130_fd_sc_hd__buf_2
+xbd3   data_s vss vss vdd_b vdd_b d3   sky130_fd_sc_hd__buf_2
+xbd4   data_s vss vss vdd_b vdd_b d4   sky130_fd_sc_hd__buf_2
+xbd5   data_s vss vss vdd_b vdd_b d5   sky130_fd_sc_hd__buf_2
+xbd6   data_s vss vss vdd_b vdd_b d6   sky130_fd_sc_hd__buf_2
+xbd7   data_s vss vss vdd_b vdd_b d7   sky130_fd_sc_hd__buf_2
+xbd8   data_s vss vss vdd_b vdd_b d8   sky130_fd_sc_hd__buf_2
+xbd9   data_s vss vss vdd_b vdd_b d9   sky130_fd_sc_hd__buf_2
+xbd10  data_s vss vss vdd_b vdd_b d10  sky130_fd_sc_hd__buf_2
+xbd11  data_s vss vss vdd_b vdd_b d11  sky130_fd_sc_hd__buf_2
+xbd12  data_s vss vss vdd_b vdd_b d12  sky130_fd_sc_hd__buf_2
+xbd13  data_s vss vss vdd_b vdd_b d13  sky130_fd_sc_hd__buf_2
+xbd14  data_s vss vss vdd_b vdd_b d14  sky130_fd_sc_hd__buf_2
+xbd15  data_s vss vss vdd_b vdd_b d15  sky130_fd_sc_hd__buf_2
+xbwe   data_s vss vss vdd_b vdd_b we   sky130_fd_sc_hd__buf_2
+
+* the timer and dummy row stay low, so the latches close on CLK alone
+vdwl   dwl   0 0
+vrowen rowen 0 0
+
+* ----------------------------------------------------------------------------
+* Control block
+* ----------------------------------------------------------------------------
+
+xctrl clk ce we a0 a1 a2 a3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ dwl rowen pcb wlen wen rden biasen wel
++ al0 al1 al2 al3
++ din0 din1 din2 din3 din4 din5 din6 din7
++ din8 din9 din10 din11 din12 din13 din14 din15
++ vdd vss ctrl
+
+* ----------------------------------------------------------------------------
+* Loads
+* ----------------------------------------------------------------------------
+
+* address: inverter and two predecode gates each
+xainv0  al0 al0b vdd vss inv
+xanand0a al0 vss al0na vdd vss nand2
+xanand0b al0 vss al0nb vdd vss nand2
+xainv1  al1 al1b vdd vss inv
+xanand1a al1 vss al1na vdd vss nand2
+xanand1b al1 vss al1nb vdd vss nand2
+xainv2  al2 al2b vdd vss inv
+xanand2a al2 vss al2na vdd vss nand2
+xanand2b al2 vss al2nb vdd vss nand2
+xainv3  al3 al3b vdd vss inv
+xanand3a al3 vss al3na vdd vss nand2
+xanand3b al3 vss al3nb vdd vss nand2
+
+* data: one write driver each, disabled
+xdload0  vdd vdd vss din0 vdd vss write_driver
+xdload1  vdd vdd vss din1 vdd vss write_driver
+xdload2  vdd vdd vss din2 vdd vss write_driver
+xdload3  vdd vdd vss din3 vdd vss write_driver
+xdload4  vdd vdd vss din4 vdd vss write_driver
+xdload5  vdd vdd vss din5 vdd vss write_driver
+xdload6  vdd vdd vss din6 vdd vss write_driver
+xdload7  vdd vdd vss din7 vdd vss write_driver
+xdload8  vdd vdd vss din8 vdd vss write_driver
+xdload9  vdd vdd vss din9 vdd vss write_driver
+xdload10 vdd vdd vss din10 vdd vss write_driver
+xdload11 vdd vdd vss din11 vdd vss write_driver
+xdload12 vdd vdd vss din12 vdd vss write_driver
+xdload13 vdd vdd vss din13 vdd vss write_driver
+xdload14 vdd vdd vss din14 vdd vss write_driver
+xdload15 vdd vdd vss din15 vdd vss write_driver
+
+* WEN: two 1.5 um gates in each of 16 write drivers
+xwen0  vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen1  vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen2  vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen3  vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen4  vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen5  vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen6  vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen7  vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen8  vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen9  vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen10 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen11 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen12 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen13 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen14 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen15 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen16 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen17 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen18 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen19 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen20 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen21 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen22 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen23 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen24 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen25 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen26 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen27 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen28 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen29 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen30 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+xwen31 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+
+* PCB: 16 precharge cells and the macro's wire
+xpre0  vdd vdd pcb vdd precharge
+xpre1  vdd vdd pcb vdd precharge
+xpre2  vdd vdd pcb vdd precharge
+xpre3  vdd vdd pcb vdd precharge
+xpre4  vdd vdd pcb vdd precharge
+xpre5  vdd vdd pcb vdd precharge
+xpre6  vdd vdd pcb vdd precharge
+xpre7  vdd vdd pcb vdd precharge
+xpre8  vdd vdd pcb vdd precharge
+xpre9  vdd vdd pcb vdd precharge
+xpre10 vdd vdd pcb vdd precharge
+xpre11 vdd vdd pcb vdd precharge
+xpre12 vdd vdd pcb vdd precharge
+xpre13 vdd vdd pcb vdd precharge
+xpre14 vdd vdd pcb vdd precharge
+xpre15 vdd vdd pcb vdd precharge
+cwire_pcb pcb vss 20f
+
+* WLEN: five predecode gates; WEL, RDEN and BIASEN: timer gates
+xwlen0 wlen vdd vdd wlen0n vdd vss nand3
+xwlen1 wlen vdd vdd wlen1n vdd vss nand3
+xwlen2 wlen vdd vdd wlen2n vdd vss nand3
+xwlen3 wlen vdd vdd wlen3n vdd vss nand3
+xwlen4 wlen vdd vdd wlen4n vdd vss nand3
+xwel   wel vss welload vdd vss nand2
+xrden  rden biasen rdload vss vdd vss delay_stage
+xbias  biasen vss vbn vdd vss delay_bias
+
+.ic v(xctrl.hold)=0
+.tran 10p 15.2n
+.save v(rden) v(wen) v(clk) v(a0) v(al0) v(al1) v(al2) v(al3) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7) v(din8) v(din9) v(din10) v(din11) v(din12) v(din13) v(din14) v(din15) v(wel) v(xctrl.hold)
+
+* ----------------------------------------------------------------------------
+* Bisection
+* ----------------------------------------------------------------------------
+
+* Both directions are bisected at once over the source lead, 10 steps each
+* from -0.3 ns to 2 ns. A direction counts as taken when every latched
+* output is past 90% of its swing 3 ns after the edge, and the enable that
+* the old WE would give (RDEN into a write, WEN into a read) stays below 10%
+* of the supply. The setup is then timed at the pins, CLK at half the supply
+* against A0 at half the supply.
+.control
+let hi = 0.9 * vsup
+let lo = 0.1 * vsup
+let mid = 0.5 * vsup
+let lead = vector(2)
+let pass = vector(2)
+let bound_lo = vector(2)
+let bound_hi = vector(2)
+let bound_lo[0] = -0.3e-9
+let bound_lo[1] = -0.3e-9
+let bound_hi[0] = 2e-9
+let bound_hi[1] = 2e-9
+let step = 0
+let failed = 0
+repeat 12
+  if step = 0
+    let lead[0] = bound_hi[0]
+    let lead[1] = bound_hi[1]
+  end
+  if step = 1
+    let lead[0] = bound_lo[0]
+    let lead[1] = bound_lo[1]
+  end
+  if step > 1
+    let lead[0] = (bound_lo[0] + bound_hi[0]) / 2
+    let lead[1] = (bound_lo[1] + bound_hi[1]) / 2
+  end
+  let lead_r = lead[0]
+  let lead_f = lead[1]
+  alterparam lead_rise = $&lead_r
+  alterparam lead_fall = $&lead_f
+  reset
+  run
+  meas tran v_al0 find v(al0) at=5n
+  meas tran v_al1 find v(al1) at=5n
+  meas tran v_al2 find v(al2) at=5n
+  meas tran v_al3 find v(al3) at=5n
+  meas tran v_din0 find v(din0) at=5n
+  meas tran v_din1 find v(din1) at=5n
+  meas tran v_din2 find v(din2) at=5n
+  meas tran v_din3 find v(din3) at=5n
+  meas tran v_din4 find v(din4) at=5n
+  meas tran v_din5 find v(din5) at=5n
+  meas tran v_din6 find v(din6) at=5n
+  meas tran v_din7 find v(din7) at=5n
+  meas tran v_din8 find v(din8) at=5n
+  meas tran v_din9 find v(din9) at=5n
+  meas tran v_din10 find v(din10) at=5n
+  meas tran v_din11 find v(din11) at=5n
+  meas tran v_din12 find v(din12) at=5n
+  meas tran v_din13 find v(din13) at=5n
+  meas tran v_din14 find v(din14) at=5n
+  meas tran v_din15 find v(din15) at=5n
+  meas tran v_wel find v(wel) at=5n
+  meas tran rden_peak max v(rden) from=2n to=5n
+  let pass[0] = (rden_peak lt lo) and (v_al0 gt hi) and (v_al1 gt hi) and (v_al2 gt hi) and (v_al3 gt hi) and (v_din0 gt hi) and (v_din1 gt hi) and (v_din2 gt hi) and (v_din3 gt hi) and (v_din4 gt hi) and (v_din5 gt hi) and (v_din6 gt hi) and (v_din7 gt hi) and (v_din8 gt hi) and (v_din9 gt hi) and (v_din10 gt hi) and (v_din11 gt hi) and (v_din12 gt hi) and (v_din13 gt hi) and (v_din14 gt hi) and (v_din15 gt hi) and (v_wel gt hi)
+  meas tran v_al0 find v(al0) at=15n
+  meas tran v_al1 find v(al1) at=15n
+  meas tran v_al2 find v(al2) at=15n
+  meas tran v_al3 find v(al3) at=15n
+  meas tran v_din0 find v(din0) at=15n
+  meas tran v_din1 find v(din1) at=15n
+  meas tran v_din2 find v(din2) at=15n
+  meas tran v_din3 find v(din3) at=15n
+  meas tran v_din4 find v(din4) at=15n
+  meas tran v_din5 find v(din5) at=15n
+  meas tran v_din6 find v(din6) at=15n
+  meas tran v_din7 find v(din7) at=15n
+  meas tran v_din8 find v(din8) at=15n
+  meas tran v_din9 find v(din9) at=15n
+  meas tran v_din10 find v(din10) at=15n
+  meas tran v_din11 find v(din11) at=15n
+  meas tran v_din12 find v(din12) at=15n
+  meas tran v_din13 find v(din13) at=15n
+  meas tran v_din14 find v(din14) at=15n
+  meas tran v_din15 find v(din15) at=15n
+  meas tran v_wel find v(wel) at=15n
+  meas tran wen_peak max v(wen) from=12n to=15n
+  let pass[1] = (wen_peak lt lo) and (v_al0 lt lo) and (v_al1 lt lo) and (v_al2 lt lo) and (v_al3 lt lo) and (v_din0 lt lo) and (v_din1 lt lo) and (v_din2 lt lo) and (v_din3 lt lo) and (v_din4 lt lo) and (v_din5 lt lo) and (v_din6 lt lo) and (v_din7 lt lo) and (v_din8 lt lo) and (v_din9 lt lo) and (v_din10 lt lo) and (v_din11 lt lo) and (v_din12 lt lo) and (v_din13 lt lo) and (v_din14 lt lo) and (v_din15 lt lo) and (v_wel lt lo)
+  if step = 0
+    if (pass[0] = 0) or (pass[1] = 0)
+      echo "error: inputs not taken even 2 ns before CLK"
+      let failed = 1
+    end
+  end
+  if step = 1
+    if (pass[0] = 1) or (pass[1] = 1)
+      echo "error: inputs taken even after CLK, outside the range"
+      let failed = 1
+    end
+  end
+  if step > 1
+    if pass[0] = 1
+      let bound_hi[0] = lead[0]
+    else
+      let bound_lo[0] = lead[0]
+    end
+    if pass[1] = 1
+      let bound_hi[1] = lead[1]
+    else
+      let bound_lo[1] = lead[1]
+    end
+  end
+  let step = step + 1
+end
+
+if failed = 1
+  quit 1
+end
+
+* last run at the least passing leads, timed at the pins
+let lead_r = bound_hi[0]
+let lead_f = bound_hi[1]
+alterparam lead_rise = $&lead_r
+alterparam lead_fall = $&lead_f
+reset
+run
+let t_clk1 = -1
+let t_clk2 = -1
+let t_rise = -1
+let t_fall = -1
+meas tran t_clk1 when v(clk)=mid rise=1
+meas tran t_clk2 when v(clk)=mid rise=2
+meas tran t_rise when v(a0)=mid rise=1
+meas tran t_fall when v(a0)=mid fall=2
+if (t_clk1 le 0) or (t_clk2 le 0) or (t_rise le 0) or (t_fall le 0)
+  echo "error: an edge at the pins is missing"
+  quit 1
+end
+let setup_rise_ns = (t_clk1 - t_rise) * 1e9
+let setup_fall_ns = (t_clk2 - t_fall) * 1e9
+echo "setup_rise_ns = $&setup_rise_ns"
+echo "setup_fall_ns = $&setup_fall_ns"
+let setup_ns = max(setup_rise_ns, setup_fall_ns)
+echo "setup_ns = $&setup_ns"
+.endc
+.end

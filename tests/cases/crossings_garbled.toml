@@ -1,0 +1,4 @@
+include = "signoff/segmora.limits.toml"
+
+[[bench]
+name = "cell_snm"
