@@ -26,7 +26,7 @@ xban  an_in  vss vss vdd vdd an  sky130_fd_sc_hd__buf_2
 * Word line 15 and its load
 * ----------------------------------------------------------------------------
 
-xwl an vss wl15 vdd vss wl_driver
+xwl an wl15 vdd vss wl_driver
 
 * the other 15 columns' cells on the same word line, bit lines precharged
 xload0  vdd vdd wl15 vdd vss bitcell

@@ -40,13 +40,7 @@ def header():
     for name, level in static.items():
         lines.append(f"v{name} {name}_s 0 {level}")
         lines.append(f"xb{name} {name}_s 0 0 vdd_b vdd_b {name} sky130_fd_sc_hd__buf_2")
-    pins = (["clk", "ce", "we"] + [f"a{b}" for b in range(4)] + [f"d{b}" for b in range(pattern.BITS)]
-            + [f"q{b}" for b in range(pattern.BITS)] + ["trim0", "trim1", "trim2", "vdd_m", "0"])
-    lines += ["", "* macro", "xdut " + " ".join(pins[:24]), "+ " + " ".join(pins[24:]) + " segmora", ""]
-    lines.append(f"* Q loads: inv_2 and {macro_deck.Q_LOAD_FF} fF each")
-    for bit in range(pattern.BITS):
-        lines.append(f"xql{bit} q{bit} 0 0 vdd_b vdd_b qn{bit} sky130_fd_sc_hd__inv_2")
-        lines.append(f"cql{bit} q{bit} 0 {macro_deck.Q_LOAD_FF}f")
+    lines += macro_deck.instance_lines()
 
     # Word 0 reads 0 on every column, and every other cell holds 1 so that
     # its access leakage works against the read. Column 0 is probed, so
@@ -125,8 +119,8 @@ def deck(conditions=None):
               "let splits = vector(8)", "let trims = vector(8)"]
     for condition, vdd, temp in conditions or CONDITIONS:
         lines += ["", f"* {condition} condition"]
-        # One reset a condition: the codes are set by altering the TRIM
-        # sources, because every reset holds on to a copy of the circuit.
+        # One reset a condition, to change the supply and temperature. The
+        # codes are set by altering the TRIM sources.
         if vdd is not None:
             lines += [f"alterparam vdd = {vdd}", "reset", f"option temp={temp}"]
         lines += ["let supply = @vmacro[dc]", "let code = 0", "while code < 8",

@@ -63,24 +63,9 @@ def header_at(source, vdd, temp, target):
 
 
 def probe_sequence():
-    """Words 0 and 1 read at every code, lowest code first."""
-    sequence, codes = [], []
-    for code in range(CODES):
-        for word in (0, 1):
-            sequence.append(pattern.Access(False, word, pattern.checkerboard(word)))
-            codes.append(code)
-    return sequence, codes
-
-
-def stepped_trim(text, codes):
-    """Replaces the deck's static TRIM sources by ones that follow codes."""
-    for bit in range(3):
-        static = [line for line in text.splitlines() if line.startswith(f"vtrim{bit} ")]
-        if len(static) != 1:
-            raise BenchError(f"no single source vtrim{bit} in the probe deck")
-        levels = [code >> bit & 1 for code in codes]
-        text = text.replace(static[0], f"vtrim{bit} trim{bit}_s 0 {macro_deck.pwl(levels, None)}")
-    return text
+    """Words 0 and 1 read at every code, lowest code first, TRIM set per cycle."""
+    return [pattern.Access(False, word, pattern.checkerboard(word), trim=code)
+            for code in range(CODES) for word in (0, 1)]
 
 
 def simulate(name, text, workdir):
@@ -111,17 +96,17 @@ def includes(workdir):
 
 def probe(header, workdir, vdd):
     """Pass or fail of each code: both words read correctly on every column."""
-    sequence, codes = probe_sequence()
+    sequence = probe_sequence()
     preset = {w: pattern.checkerboard(w) for w in range(pattern.WORDS)}
     text = macro_deck.deck("probe: words 0 and 1 read at every code, TRIM stepped between cycles", sequence, 0,
                            macro_deck.macro_saves(False), "probe.dat", preset=preset, header=[header],
                            includes=includes(workdir), drawn=True)
-    data = macro_check.read_wrdata(str(simulate("probe", stepped_trim(text, codes), workdir)))
+    data = macro_check.read_wrdata(str(simulate("probe", text, workdir)))
     table = []
     for code in range(CODES):
-        first = codes.index(code)
-        reads = [a for a, c in zip(sequence, codes) if c == code]
-        bits = macro_check.score(data, reads, vdd, first_cycle=first)["bits"]
+        cycles = [cycle for cycle, access in enumerate(sequence) if access.trim == code]
+        reads = [sequence[cycle] for cycle in cycles]
+        bits = macro_check.score(data, reads, vdd, first_cycle=cycles[0])["bits"]
         print(f"probe_code{code}_bits = {bits}")
         table.append(bits == len(reads) * pattern.BITS)
     return table

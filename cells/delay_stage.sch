@@ -4,15 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {delay_stage.sch: current-starved NAND, falling ramp on RAMP} -260 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MPI L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {reset edge only, minimum} 40 -80 0 0 0.2 0.2 {}
-C {lab_pin.sym} -20 -60 0 0 {name=l1 lab=IN}
-C {lab_pin.sym} 20 -90 0 0 {name=l2 lab=VDD}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=RAMP}
-C {lab_pin.sym} 20 -60 0 0 {name=l4 lab=VDD}
+T {delay_stage.sch: current-starved stage, falling ramp on RAMP} -260 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -60 0 0 {name=MPE L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {wide, SE must fall before precharge starts} 240 -80 0 0 0.2 0.2 {}
+T {wide. EN alone resets the ramp, at the precharge, so the sense inputs reconnect to bit lines that the precharge holds} 240 -80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -60 0 0 {name=l5 lab=EN}
 C {lab_pin.sym} 220 -90 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 220 -30 0 0 {name=l7 lab=RAMP}

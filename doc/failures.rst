@@ -60,6 +60,44 @@ what was changed. Run records are in ``runs/``.
    ``echo "split$&code\_mv"`` prints nothing useful in an ngspice control
    block. A ``set`` variable holds the suffix instead.
 
+2.5 Trim step shrank at fs with transmission-gate loads
+   Each trim load was switched through a transmission gate. Near VDD only
+   its PMOS conducted, so the load took part of the ramp late, and the step
+   at the trim condition fell to 17 mV at fs while it grew to 48 mV at sf.
+   The loads are now MOS gates switched at their source and drain
+   (trim_cap), which load the ramp over its whole swing
+   (``runs/timer_rows_cut-20261225.txt``).
+
+2.6 Word line ended 0.32 ns after SE
+   SE ended the row through a NOR on the predecoded lines. SE is loaded by
+   16 sense amplifiers and rises slowly, and the NOR switched only when SE
+   passed about 1.07 V, so the selected row fell 317 ps after SE at tt and
+   371 ps at ss (1.62 V, 27 C). CUT, a second copy of the SE driver on the
+   same ramp with only the four NOR inputs on it, now ends the row. The cut
+   is 57 to 89 ps at tt and ss (``runs/timer_rows_cut-20261225.txt``).
+
+2.7 First trim step of 8 mV
+   While the word line is still rising, the split grows with the square of
+   its lead over SE. The word-line driver's series kill PMOS made the rise
+   about 200 ps long, so the step from code 0 to code 1 was 8.3 mV at tt.
+   The driver is now a plain inverter with a 6 um PMOS and the trim loads
+   are 3 um, which gives about 33 ps a step
+   (``runs/timer_rows_cut-20261225.txt``).
+
+2.8 A die passed at code 0 with 4 mV of split
+   With the rows enabled as the tail starts to conduct, code 0 left 1 to 6 mV
+   of split there on every process, and both tt dice still passed at code 0,
+   because the sense amplifier goes on integrating the split until its
+   inputs are isolated. One more load on the copy's ramp, and one fewer off
+   load, hold the rows back by about one step. Code 0 then fails on every
+   die, and the first step of the split, taken at the tail's onset, is under
+   1 mV (listed in signoff/pending).
+
+2.9 Start-up pulse taken as the SE edge
+   A uic run starts with every node at 0 V, so SE pulses high for a moment
+   before the ramp node charges. The first trim_step measures found that
+   pulse. Every edge is now taken after 2 ns, where CLK rises.
+
 3. Column
 ---------
 

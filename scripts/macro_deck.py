@@ -89,14 +89,7 @@ def deck(title, sequence, trim, saves, data_file, after_rise_ns=None, preset=Non
         lines.append(f"vtrim{bit} trim{bit}_s 0 {source}")
         lines.append(f"xbtrim{bit} trim{bit}_s 0 0 vdd_b vdd_b trim{bit} sky130_fd_sc_hd__buf_2")
 
-    pins = (["clk", "ce", "we"] + [f"a{b}" for b in range(4)] + [f"d{b}" for b in range(pattern.BITS)]
-            + [f"q{b}" for b in range(pattern.BITS)] + ["trim0", "trim1", "trim2", "vdd_m", "0"])
-    lines += ["", "* macro", "xdut " + " ".join(pins[:24]), "+ " + " ".join(pins[24:]) + " segmora", ""]
-
-    lines.append(f"* Q loads: inv_2 and {Q_LOAD_FF} fF each")
-    for bit in range(pattern.BITS):
-        lines.append(f"xql{bit} q{bit} 0 0 vdd_b vdd_b qn{bit} sky130_fd_sc_hd__inv_2")
-        lines.append(f"cql{bit} q{bit} 0 {Q_LOAD_FF}f")
+    lines += instance_lines()
 
     if preset is not None:
         lines += ["", "* array preset"]
@@ -108,6 +101,18 @@ def deck(title, sequence, trim, saves, data_file, after_rise_ns=None, preset=Non
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               f"wrdata {data_file} " + " ".join(saves), ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def instance_lines():
+    """The macro on its own supply, with the datasheet's load on every Q."""
+    pins = (["clk", "ce", "we"] + [f"a{b}" for b in range(4)] + [f"d{b}" for b in range(pattern.BITS)]
+            + [f"q{b}" for b in range(pattern.BITS)] + ["trim0", "trim1", "trim2", "vdd_m", "0"])
+    lines = ["", "* macro", "xdut " + " ".join(pins[:24]), "+ " + " ".join(pins[24:]) + " segmora", ""]
+    lines.append(f"* Q loads: inv_2 and {Q_LOAD_FF} fF each")
+    for bit in range(pattern.BITS):
+        lines.append(f"xql{bit} q{bit} 0 0 vdd_b vdd_b qn{bit} sky130_fd_sc_hd__inv_2")
+        lines.append(f"cql{bit} q{bit} 0 {Q_LOAD_FF}f")
+    return lines
 
 
 def macro_saves(bit_lines=True):

@@ -65,8 +65,11 @@ xwlen   CLK CEL PCB VSS VSS VDD VDD WLEN sky130_fd_sc_hd__and3_4
 * and2_4: 16 write-driver enables
 xwen    WLEN WEL VSS VSS VDD VDD WEN    sky130_fd_sc_hd__and2_4
 
+* The timer enable follows PCB, not WLEN, so SE falls only after the
+* precharge has started. The sense inputs, isolated while SE is high, then
+* reconnect to bit lines that the precharge holds.
 * and2b_1: timer enable only, one light input
-xrden   WEL WLEN VSS VSS VDD VDD RDEN   sky130_fd_sc_hd__and2b_1
+xrden   WEL PCB VSS VSS VDD VDD RDEN    sky130_fd_sc_hd__and2b_1
 
 * The timer's bias starts with the high phase, in reads and writes, so it
 * has settled before the dummy predecode line starts the row copy.

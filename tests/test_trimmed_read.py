@@ -8,7 +8,9 @@ import sys
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
 
+import macro_deck  # noqa: E402
 import trimmed_read  # noqa: E402
 
 
@@ -26,30 +28,22 @@ def test_search_counts_a_fail_above_a_pass():
 
 
 def test_probe_reads_both_words_at_every_code_in_order():
-    sequence, codes = trimmed_read.probe_sequence()
+    sequence = trimmed_read.probe_sequence()
     assert len(sequence) == 16
-    assert codes == [code for code in range(8) for _ in (0, 1)]
+    assert [access.trim for access in sequence] == [code for code in range(8) for _ in (0, 1)]
     assert [access.address for access in sequence[:2]] == [0, 1]
     assert not any(access.write for access in sequence)
     assert sequence[0].data ^ sequence[1].data == 0xFFFF
 
 
-def test_stepped_trim_follows_each_bit_of_the_code():
-    deck = "vtrim0 trim0_s 0 0\nvtrim1 trim1_s 0 0\nvtrim2 trim2_s 0 0\n"
-    codes = [0, 0, 1, 1, 6, 6]
-    text = trimmed_read.stepped_trim(deck, codes)
-    lines = text.splitlines()
+def test_probe_deck_steps_each_trim_bit():
+    text = macro_deck.deck("probe", trimmed_read.probe_sequence(), 0, [], "probe.dat")
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("vtrim")}
     # Inputs of cycle k change at 10 + 10 k - 5 + 1 ns: bit 0 rises for
-    # cycle 2 (26 ns) and falls for cycle 4 (46 ns), bits 1 and 2 rise at 46 ns.
-    assert "26.000n 0 26.100n {vdd} 46.000n {vdd} 46.100n 0)" in lines[0]
-    assert lines[1].endswith("46.000n 0 46.100n {vdd})")
-    assert lines[2].endswith("46.000n 0 46.100n {vdd})")
-    assert "26.000n" not in lines[2]
-
-
-def test_stepped_trim_without_a_trim_source_fails():
-    with pytest.raises(trimmed_read.BenchError):
-        trimmed_read.stepped_trim("vtrim0 trim0_s 0 0\nvtrim1 trim1_s 0 0\n", [0, 1])
+    # cycle 2 (26 ns) and falls for cycle 4 (46 ns), bit 2 rises for cycle 8.
+    assert "26.000n 0 26.100n {vdd} 46.000n {vdd} 46.100n 0" in lines["vtrim0"]
+    assert lines["vtrim2"].endswith("86.000n 0 86.100n {vdd})")
+    assert "26.000n" not in lines["vtrim2"]
 
 
 def test_header_keeps_seed_and_changes_supply_and_temperature(tmp_path):
