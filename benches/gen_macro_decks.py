@@ -12,7 +12,7 @@ sys.path.insert(0, str(HERE.parent / "scripts"))
 import macro_deck  # noqa: E402
 import pattern  # noqa: E402
 
-TYPICAL_TRIM = 2
+TYPICAL_TRIM = 3
 
 # The longest word-line pulse holds the read's cells under disturb longest.
 REREAD_TRIM = 7

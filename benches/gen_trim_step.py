@@ -55,35 +55,49 @@ def measure(condition):
     """One read at the current code; prints and stores its figures."""
     lines = ["  let half = v(vdd_m)[0]/2", "  let onset = v(vdd_m)[0]/4"]
     edges = [("t_dpb", "xdut.dpb", "half"), ("t_dwl", "xdut.dwl", "half"), ("t_se", "xdut.se", "half"),
-             ("t_tail", "xdut.se", "onset"), ("t_wl", "xdut.wl0", "half")]
+             ("t_tail", "xdut.se", "onset")]
     for name, node, level in edges:
         lines += [f"  let {name} = -1", f"  meas tran {name} when v({node})=$&{level} rise=1 {AFTER}"]
-    lines += ["  let t_cut = -1", f"  meas tran t_cut when v(xdut.wl0)=$&half fall=1 {AFTER}"]
-    lines += ["  if t_dpb < 0 or t_dwl < 0 or t_se < 0 or t_tail < 0 or t_wl < 0 or t_cut < 0",
+    lines += ["  if t_dpb < 0 or t_dwl < 0 or t_se < 0 or t_tail < 0",
               f"    echo \"error: an edge is missing at code $&code, {condition} condition\"",
               "    quit 1", "  end"]
 
+    # At the lowest codes CUT takes the row down before it reaches half the
+    # supply, so its edges are measured only where its peak passes half.
+    lines += ["  let wl_peak = -9", f"  meas tran wl_peak max v(xdut.wl0) from=2n to={STOP_NS}n",
+              "  if wl_peak < -1",
+              f"    echo \"error: no word-line sample at code $&code, {condition} condition\"",
+              "    quit 1", "  end",
+              "  let t_wl = -1", "  let t_cut = -1",
+              "  if wl_peak > half",
+              f"    meas tran t_wl when v(xdut.wl0)=$&half rise=1 {AFTER}",
+              f"    meas tran t_cut when v(xdut.wl0)=$&half fall=1 {AFTER}",
+              "    if t_wl < 0 or t_cut < 0",
+              f"      echo \"error: the row's edges are missing at code $&code, {condition} condition\"",
+              "      quit 1", "    end", "  end"]
+
     # Split where the tail starts to conduct, signed toward the stored 0;
-    # kick is the high bit line's largest move from its level at the word
-    # line's rise, either way.
+    # kick is the high bit line's largest move, either way, from its level
+    # at the DWL edge, before the row opens.
     lines += ["  let v_bl = -9", "  let v_blb = -9", "  let v_ref = -9", "  let v_top = -9", "  let v_low = -9",
               "  meas tran v_bl find v(xdut.bl0) at=$&t_tail",
               "  meas tran v_blb find v(xdut.blb0) at=$&t_tail",
-              "  meas tran v_ref find v(xdut.blb0) at=$&t_wl",
-              f"  meas tran v_top max v(xdut.blb0) from=$&t_wl to={STOP_NS}n",
-              f"  meas tran v_low min v(xdut.blb0) from=$&t_wl to={STOP_NS}n",
+              "  meas tran v_ref find v(xdut.blb0) at=$&t_dwl",
+              f"  meas tran v_top max v(xdut.blb0) from=$&t_dwl to={STOP_NS}n",
+              f"  meas tran v_low min v(xdut.blb0) from=$&t_dwl to={STOP_NS}n",
               "  if v_bl < -1 or v_blb < -1 or v_ref < -1 or v_top < -1 or v_low < -1",
               f"    echo \"error: no bit-line sample at code $&code, {condition} condition\"",
               "    quit 1", "  end",
               "  let split = (v_blb - v_bl)*1000",
               "  let delay = (t_se - t_dwl)*1e12",
-              "  let cut = (t_cut - t_se)*1e12",
+              "  let cut = 0",
+              "  if t_wl > 0", "    let cut = (t_cut - t_se)*1e12", "  end",
               "  let kick = max(v_top - v_ref, v_ref - v_low)*1000"]
     if condition == "trim":
         lines += ["  let trims[code] = split",
                   "  echo \"trim_split$&code$mv = $&split\"",
                   "  echo \"trim_delay$&code$ps = $&delay\"",
-                  "  echo \"trim_cut$&code$ps = $&cut\"",
+                  "  if t_wl > 0", "    echo \"trim_cut$&code$ps = $&cut\"", "  end",
                   "  echo \"trim_kick$&code$mv = $&kick\"",
                   "  if code > 0", "    let step = split - trims[code-1]",
                   "    if step < least_trim_step", "      let least_trim_step = step", "    end", "  end",

@@ -11,12 +11,16 @@ Segmora 256-bit SRAM macro
 Segmora is a single-port static RAM of 16 words of 16 bits in SKY130, built
 from 6T cells with nfet_01v8 and pfet_01v8 devices for a 1.8 V supply. Each
 column has a PMOS precharge and equaliser, an NMOS write driver and a
-StrongARM sense amplifier. A 4-to-16 row decoder with 2:4 NAND predecode
-drives the word lines. Sense enable comes from a current-starved stage that
-is started by a dummy word line and biased by a replica of the cell's read
-stack, so the sense time follows the cell current over process and
-temperature. A 3-bit trim code adds up to seven switched loads to that
-stage. Production test chooses the code once per die.
+StrongARM sense amplifier whose inputs are isolated from the bit lines while
+it resolves. A 4-to-16 row decoder with 2:4 predecode drives the word
+lines. Sense enable (SE) comes from a current-starved stage that is started
+by a dummy word line and biased by a replica of the cell's read stack, so
+the sense time follows the cell current over process and temperature. The
+selected row is enabled through a rise-only copy of that stage at code 0,
+so the split at SE is set by the trim loads alone. A 3-bit trim code adds
+up to seven switched loads to the stage, and production test chooses the
+code once per die. Column 15 is drawn, and its figures below come from its
+C-only extraction inside the macro.
 
 2. Pins
 -------
@@ -58,22 +62,26 @@ below.
 3. Operation
 ------------
 
-CE, WE, A and D pass through latches that are transparent while CLK is low
-and DWL is low. The address is therefore decoded before the rising edge.
-While CLK is low the bit lines are precharged and every word line is low.
+CE, WE, A and D pass through latches that are transparent while CLK, DWL
+and the row enable are all low. The address is therefore decoded before the
+rising edge. While CLK is low the bit lines are precharged and every word
+line is low.
 
-On the rising edge of CLK the latches close, the precharge turns off
-(PCB rises) and WLEN follows PCB. The dummy word line rises first, and the
-selected word line follows two gates later through the row enable. In a
-read, SE rises after the coded delay, the sense amplifiers resolve, the
-output latches capture, and SE takes the row enable away, so the word line
-falls. In a write, the write drivers pull one line of each pair low while
-the word line is high, and SE stays low. On the falling edge, WLEN, the
-write enable and the timer enable fall, and the precharge returns once DWL
-is low.
+On the rising edge of CLK the latches close, the timer's bias turns on, the
+precharge turns off (PCB rises) and WLEN follows PCB. The dummy word line
+rises and starts the timer. The row enable (ROWEN) rises through the copy
+of the timer's code-0 path, and the selected word line follows it. In a
+read, SE rises after the coded delay and the sense amplifiers resolve
+while their inputs are isolated. CUT, a twin of the SE driver, rises with
+SE and takes the selected word line down within about 0.1 ns. The output
+latches capture, and Q holds until the next read. In a write, the write
+drivers pull one line of each pair low while the word line is high, and SE
+stays low. On the falling edge, WLEN and ROWEN fall and the precharge
+returns once DWL and ROWEN are low. SE falls only after the precharge has
+started, so the sense inputs reconnect to bit lines that the precharge
+holds.
 
-SE fires once per read however long CLK stays high. It stays high until DWL
-falls after the CLK fall, and Q holds until the next read.
+SE fires once per read however long CLK stays high.
 
 The benches run a 10 ns cycle at 50% duty, and one run holds CLK high for
 50 ns. The table below gives the input timing that the benches apply.
@@ -97,12 +105,24 @@ The benches run a 10 ns cycle at 50% duty, and one run holds CLK high for
 4. Trim
 -------
 
-The tester works at 1.62 V and 27 C. It steps the code upward from 0, runs
-a march test at each step, and keeps the first passing code plus one guard
-step. A die whose first passing code is 7 has no guard step and is rejected.
-The trimmed_read bench does the same search on a preset array with each
-mismatch sample as one die, then runs the pattern at the corner with the
-chosen code.
+The tester works at 1.62 V and 27 C. It steps the code upward from 0, reads
+both polarities on every column at each step, and keeps the first passing
+code plus one guard step. A die whose first passing code is 7, or that
+never passes, is rejected. The rows are held back by about one code, so
+code 0 leaves almost no split and fails on every die. At the trim condition
+the split at the tail's onset grows by about 50 mV from code 1 to code 2
+and by over 90 mV at every later step.
+
+The trimmed_read bench does the same search in one probe run a die. Words 0
+and 1, preset to 0x5555 and 0xAAAA, are read at every code with TRIM
+stepped between cycles (16 reads). The bench then writes and reads the
+checkerboard and its inverse at the corner with the chosen code. The
+probe reads two words only and has no write before its reads, and neither
+run simulates noise.
+
+The bit-line split is taken where SE crosses a quarter of the supply,
+because the sense amplifier's tail starts to conduct there. It is signed
+toward the stored data.
 
 5. Characteristics
 ------------------

@@ -6,7 +6,8 @@ Design review
 =============
 
 The plan of the macro was reviewed by reading it against the requirements,
-before any design work. Each finding below gave a failing case. The table
+before any design work, and the first circuit and the changed plan were
+reviewed again. Each finding below gave a failing case. The table
 keeps the case, its severity, the fix taken and the test or run that covers
 it, with its status at the last recorded run.
 
@@ -91,12 +92,10 @@ The first eight findings came from the review of the plan.
      - The word line stays on 0.5 ns after SE and the bit-line energy
        doubles.
      - minor
-     - SE ends the selected word line. It first pulled the row drivers low
-       through a kill buffer, and now takes the rows' enable away ahead of
-       the row gates.
-     - read_energy and bl_swing_mv of macro_typical. SE itself comes when the
-       falling bit line is near 0 V, so the swing is 1.82 V and read_energy
-       is missed (6.32 pJ, open, listed).
+     - CUT, SE's twin driver, ends the selected word line through the
+       predecoded lines (finding 10 below).
+     - Rows sense_cut (macro_typical) and word_line_cut (trim_step at ss).
+       read_energy is still missed (finding 10).
    * - 8
      - 1 nA a cell over 256 cells is above the 250 nA stretch limit.
      - minor
@@ -104,10 +103,60 @@ The first eight findings came from the review of the plan.
      - array_leakage gives 23.7 nA at ff and 85 C
        (``runs/cell_array_leakage-20261225.txt``).
 
-2. Cases of the second review
------------------------------
+2. Cases of the second reading
+------------------------------
 
-The three cases below came from a second reading of the plan.
+The three cases below came from a second reading of the plan. They are
+numbered S1 to S3 to keep them apart from the review's own numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - S1
+     - Inputs that change just after CLK rises reach the write drivers and
+       the timer enable when the latches open at the CLK fall, while DWL,
+       the timer and the old word line are still high.
+     - serious
+     - The latches and PCB are held by CLK or DWL, so they open only once
+       DWL is low. WEN and the timer enable are gated by WLEN, which falls
+       first.
+     - macro_address changes every input 0.5 ns after CLK rises (write after
+       write, and write then read). Row address_typical.
+   * - S2
+     - The pattern repeats every two words, so a decoder that aliases rows
+       0 and 8 reads all 512 bits correctly.
+     - serious
+     - A pass that writes a different value to each word and reads all of
+       them back.
+     - macro_address and row address_typical.
+       tests/test_macro_check.py fails a run in which word 8 is lost.
+   * - S3
+     - SE pulls DWL low, the timer releases SE, and the access repeats until
+       CLK falls.
+     - serious
+     - The DWL driver is never cut, so DWL follows WLEN. CUT, the twin of
+       the SE driver, ends only the 16 rows, through the predecoded lines.
+     - Rows sense_once_per_read, sense_in_every_read and no_sense_in_writes
+       (SE edges counted in every cycle of macro_typical, which gives one a
+       read and none in writes). macro_long_clock holds CLK high for 50 ns
+       (a 10 MHz clock) over three writes and three reads, and its rows
+       long_clock_bits, sense_once_long_clock, sense_every_read_long_clock
+       and no_sense_in_long_writes give 48 correct bits, one SE pulse a read
+       and none in writes (``runs/macro_long_clock-20261225.txt``).
+
+
+3. Findings of the circuit review
+---------------------------------
+
+The first circuit was reviewed with its CI waveforms. The fixes below were
+built together, so the figures come from the runs named in each row and
+from the sign-off run recorded in ``runs/signoff-timing-20261225.txt``.
 
 .. list-table::
    :header-rows: 1
@@ -119,33 +168,119 @@ The three cases below came from a second reading of the plan.
      - Fix
      - Covered by, and status
    * - 9
-     - Inputs that change just after CLK rises reach the write drivers and
-       the timer enable when the latches open at the CLK fall, while DWL,
-       the timer and the old word line are still high.
+     - The timer's bias was enabled after DWL rose and carried over from the
+       cycles before, so SE moved with the access history.
      - serious
-     - The latches and PCB are held by CLK or DWL, so they open only once
-       DWL is low. WEN and the timer enable are gated by WLEN, which falls
-       first.
-     - macro_address changes every input 0.5 ns after CLK rises (write after
-       write, and write then read). Row address_typical.
+     - BIASEN rises with CLK in every cycle and stops when SE fires or the
+       rows are enabled in a write. trim_step takes its start from one CLK
+       edge through ctrl, decoder and timer.
+     - Row bias_settled (VBN short of its final value at the DWL edge, at
+       most 1%, tt and ss). Row sense_delay_history of macro_trim: SE delay
+       after a write, a read and idle cycles within 0.78 ps at tt
+       (``runs/macro_checks-20261225.txt``).
    * - 10
-     - The pattern repeats every two words, so a decoder that aliases rows
-       0 and 8 reads all 512 bits correctly.
+     - SE reached the selected row through eight gates (0.65 ns at ss), and
+       the input pair's kickback pulled the high bit line down by about
+       0.7 V.
      - serious
-     - A pass that writes a different value to each word and reads all of
-       them back.
-     - macro_address and row address_typical.
-       tests/test_macro_check.py fails a run in which word 8 is lost.
+     - CUT ends the rows through the PA predecode NOR. Isolation PMOS
+       devices part the input pair from the bit lines while SE is high, and
+       SE falls only after the precharge has started, so the inputs
+       reconnect to held bit lines.
+     - Rows sense_cut and sense_kick (macro_typical, tt) and word_line_cut,
+       trim_kick (trim_step, tt and ss). The cut is 57 to 103 ps over the
+       processes at 1.62 V (``runs/timer_rows_cut-20261225.txt``), and the
+       kick 40 mV at tt. read_energy has four new attempts, 8.05 to
+       7.29 pJ, and is still missed at 7.66 pJ
+       (``runs/read_energy-20261225.txt``, listed).
    * - 11
-     - SE pulls DWL low, the timer releases SE, and the access repeats until
-       CLK falls.
+     - Code 0 always passed, so the search never ran its bisection, guard
+       step or reject path, and a swapped TRIM bus passed every check.
      - serious
-     - The DWL driver has its kill input tied low, so DWL follows WLEN. SE
-       ends only the 16 rows, by cutting their enable.
-     - Rows sense_once_per_read, sense_in_every_read and no_sense_in_writes
-       (SE edges counted in every cycle of macro_typical, which gives one a
-       read and none in writes). macro_long_clock holds CLK high for 50 ns
-       (a 10 MHz clock) over three writes and three reads, and its rows
-       long_clock_bits, sense_once_long_clock, sense_every_read_long_clock
-       and no_sense_in_long_writes give 48 correct bits, one SE pulse a read
-       and none in writes (``runs/macro_long_clock-20261225.txt``).
+     - One probe run a die reads two preset words at every code with TRIM
+       stepped between cycles, and the search takes the first passing code
+       from that table. The rows are held back about one step, so code 0
+       fails on every die.
+     - trimmed_read prints first_code, trim_code, rejected (row
+       trim_rejected) and cpu_s. Row trim_monotonic of macro_trim, and the
+       fault trim_bus_swap, which swaps TRIM0 and TRIM2 in the macro's
+       netlist and fails it. The controller's RTL does not replay the
+       search yet (listed).
+   * - 12
+     - Lesser findings: the split was taken at SE's half-supply point; no
+       read of one word twice; energy depends on data; stale statements
+       and block budgets not listed.
+     - minor
+     - split_mv is taken where SE crosses a quarter of the supply.
+       macro_reread reads one word twice at fs. The stale pending row,
+       ctrl comments, failure notes and CPU columns were corrected, and the
+       block budgets got their own benches.
+     - tests/test_macro_check.py (split at the tail's onset), row
+       reread_hot at fs, and rows precharge_restore, write_edge,
+       sense_resolve, q_edge, timer_trim_range and decoder_dwl
+       (``runs/block_budgets-20261225.txt``). sense_resolve is missed at
+       ss (listed). Energy by data pattern is not run yet (listed).
+
+4. Findings of the review of the changed plan
+---------------------------------------------
+
+The plan as changed for the second phase was reviewed by reading. The rows
+below say what was built against each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - 13
+     - Rows delayed by gates drift against the replica-biased timer from
+       1.62 V and 27 C to the corners.
+     - serious
+     - The rows are enabled through ROWEN, a rise-only copy of the timer's
+       code-0 path on the same bias, with the timer's ramp loads and a copy
+       of the SE driver.
+     - trim_step prints the same-die change of the split at every code from
+       the trim condition to 1.98 V and -40 C and to 1.62 V and 85 C, at tt
+       and ss, and bitline_split runs at every corner
+       (``runs/signoff-timing-20261225.txt``).
+   * - 14
+     - CI would take 315 to 420 CPU minutes once the trim binds.
+     - serious
+     - The one-run probe (about 16 reads a die), the layout fault aimed at
+       LVS, and the CPU of each die printed.
+     - .ci/run prints its CPU time, recorded in
+       ``runs/signoff-timing-20261225.txt``.
+   * - 15
+     - A pull-down on every row driver costs about 170 fF of switching gate.
+     - serious
+     - The cut enters the four PA predecode lines only. The word-line
+       driver has no kill input.
+     - Rows sense_cut and read_energy, as in finding 10.
+   * - 16
+     - A delay on both edges of the row enable would re-open the rows after
+       SE.
+     - serious
+     - The copy is rise-only: ROWEN falls with the copy's enable at the
+       CLK fall, and the rows fall from the predecoded lines.
+     - Rows one_row_per_cycle, no_precharge_on_open_row (macro_typical) and
+       one_row_per_long_cycle, no_precharge_on_open_row_long_clock
+       (macro_long_clock), all met at tt
+       (``runs/macro_checks-20261225.txt``).
+   * - 17
+     - Lesser findings: the split at code 6, the step on every process, the
+       rows' delay in the access budget, and the controller's timing
+       against the macro's latches.
+     - minor
+     - Rows trim_code6_split and trim_step_at_trim at tt and ss, the
+       processes at the trim condition in
+       ``runs/timer_rows_cut-20261225.txt``, decoder_dwl for the rows'
+       path, and input_setup at ss, whose figure the flow's constraints
+       use.
+     - The split at code 6 is met. The step from code 0 to code 1 is under
+       1 mV, because the rows are held back for the search to bind, so
+       trim_step_at_trim is missed (listed). input_setup is -0.031 ns at ss
+       against the 1.5 ns of the constraints.

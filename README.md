@@ -6,34 +6,39 @@ and pfet_01v8 for a 1.8 V supply (1.62 to 1.98 V, -40 to 85 C). An access
 starts on the rising edge of CLK. Sense enable (SE) comes from a
 current-starved delay stage that is started by a dummy word line (DWL) and
 biased from a replica of the bit cell's read stack, so its delay follows the
-cell current. A 3-bit code on the TRIM pins adds switched loads to the
-starved stage, and production test sets that code once per die at 1.62 V
-and 27 C.
+cell current. The selected row is enabled through ROWEN, a rise-only copy
+of the timer's code-0 path, so only the trim loads set the bit-line split
+at SE. A 3-bit code on the TRIM pins adds switched loads to the starved
+stage, and production test sets that code once per die at 1.62 V and 27 C.
+CUT, a twin of the SE driver, ends the selected row soon after SE, and the
+sense amplifier's inputs are isolated from the bit lines while SE is high.
+Column 15 is drawn in Magic, and the macro simulates it from its C-only
+extraction.
 
 The block diagram below shows one access.
 
 ```
- CLK CE WE A[3:0] D[15:0]                                 TRIM[2:0]
-  |   |  |    |      |                                        |
-+-v---v--v----v------v--+  WLEN   +--------------+  WL[15:0]  |
-| ctrl                  |-------->| row_decoder  |------+     |
-| latches held by CLK   |  PCB    | 2:4 predecode|  DWL |     |
-| or DWL, PCB, WLEN,    |--+      | nand3, NOR   |--+   |     |
-| WEN, read enable      |  |      | SE ends rows |  |   |     |
-+---------+-------------+  |      +--------------+  |   |     |
-          | WEN, DIN[15:0] |           ^ SE         |   |     |
-          |                |           |      +-----v---+--+  |
-          |                |           +------| se_timer   |<-+
-          |                |                  | replica    |
-          |                |                  | bias, one  |
-          |                |                  | starved    |
-          |                |                  | stage, 7   |
-          |                |                  | trim loads |
-          |                |                  +-----+------+
-          |                |                        | SE
-+---------v----------------v------------------------v------+
+ CLK CE WE A[3:0] D[15:0]                                   TRIM[2:0]
+  |   |  |    |      |                                          |
++-v---v--v----v------v--+  WLEN   +----------------+ WL[15:0]   |
+| ctrl                  |-------->| row_decoder    |------+     |
+| latches held by CLK,  |  PCB    | 2:4 predecode, |  DWL |     |
+| DWL or ROWEN; PCB,    |--+      | nand3 rows,    |--+   |     |
+| WLEN, WEN, RDEN,      |  |      | CUT ends rows  |  |   |     |
+| BIASEN                |  |      +----------------+  |   |     |
++---------+-------------+  |        ^ ROWEN, CUT      |   |     |
+          | WEN, DIN[15:0] |        |          +------v---+--+  |
+          |                |        +----------| se_timer    |<-+
+          |                |                   | replica     |
+          |                |                   | bias, timer |
+          |                |                   | stage with  |
+          |                |                   | 7 trim loads|
+          |                |                   | row copy    |
+          |                |                   +-----+-------+
+          |                |                         | SE
++---------v----------------v-------------------------v-----+
 | 16 x sram_column: 16 bitcell, precharge, write_driver,   |
-|                   StrongARM sense_amp                    |
+|   StrongARM sense_amp with isolated inputs (col 15 drawn)|
 +---------------------------+------------------------------+
                             | SAQ, SAQB [15:0]
                      +------v------+
