@@ -82,16 +82,21 @@ whole macro at the typical corner:
 
     make main
 
-The tests of the project's own scripts (pattern checker, trim search,
-read SNM, leakage deck, sizing sweep helpers):
+The tests of the project's own scripts (macro checker and deck writer, trim
+search, sweep table, crossings configuration, self-test flow reports, read
+SNM, leakage deck, sizing sweep helpers):
 
     make test
 
 Other targets: `make cells` netlists the xschem leaves, `make netlists`
 types out the regular netlists and macro decks from their scripts,
-`make sim BENCH=cell_snm CORNER=ss` runs one bench at one corner,
-`make signoff` runs the whole sign-off, and `make sweeps` runs the bit-cell
-sizing sweep (outside CI, recorded in runs/).
+`make layout` draws column 15 in Magic (`make layout_plot` redraws the PNG
+in doc/), `make sim BENCH=cell_snm CORNER=ss` runs one bench at one corner,
+and `make signoff` runs the whole sign-off. Longer runs are kept outside
+CI and recorded in runs/: `make sweeps` runs the bit-cell sizing sweep,
+`make sweep` the 20-die trim sweep at tt, ss and ff, and `make crossings`
+the shortest bench of each block at the crossings of ss and ff with both
+supply ends and both temperatures.
 
 ## 3. Sign-off
 
@@ -103,8 +108,9 @@ locked file) and judges each row. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending.
 
-The project also needs ngspice, xschem and the sky130A PDK under
-PDK_ROOT, and Python 3 with numpy and scipy (pytest for the tests,
+The project also needs ngspice, xschem, Magic, Netgen, Icarus Verilog,
+Yosys, OpenROAD with its flow scripts under FLOW_HOME, and the sky130A PDK
+under PDK_ROOT, and Python 3 with numpy and scipy (pytest for the tests,
 matplotlib for the sweep's plot). .ci/run installs the Python packages.
 
 ## 4. Benches and CPU time
