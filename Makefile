@@ -86,7 +86,8 @@ sweeps: cells
 
 # Twenty dice of trimmed_read at tt, ss and ff, each beside the offset sigma
 # of 30 sense-amplifier samples at the same corner. A macro run holds about
-# 2.6 GB, so the dice run SWEEP_JOBS at a time.
+# 2.6 GB, so the dice run SWEEP_JOBS at a time. A die that misses a row is
+# kept in the table; a die that printed no figures fails the table.
 SWEEP_CORNERS := tt ss ff
 SWEEP_JOBS    ?= 4
 
@@ -95,7 +96,7 @@ sweep: netlists cells layout
 	set -e; for corner in $(SWEEP_CORNERS); do \
 	    signoff sim $(CONFIG) sense_offset --corner $$corner -j $(SWEEP_JOBS) --out build/sweep/offset_$$corner; \
 	    signoff sim $(CONFIG) trimmed_read --corner $$corner --samples 20 -j $(SWEEP_JOBS) \
-	        --out build/sweep/dice_$$corner; \
+	        --out build/sweep/dice_$$corner || echo "rows missed at $$corner, see the table"; \
 	    $(PYTHON) scripts/sweep_table.py $$corner build/sweep/dice_$$corner/spec/trimmed_read \
 	        build/sweep/offset_$$corner/spec/values.csv > build/sweep/dice_$$corner.md; \
 	done
