@@ -33,13 +33,12 @@ The first eight findings came from the review of the plan.
        that the split at one code drops by at most 15% from the trim
        condition to any corner.
      - Rows trim_step (goal trim_step_over_offset) and bitline_split (goal
-       split_over_offset). trim_step at ss gives 35.7 mV a step, 4.43 sigma
-       of the 8.05 mV worst offset sigma, and the least trimmed split is
-       265 mV (``runs/signoff-20261225.txt``). The 4.5 sigma target is
-       missed by a little. Per process, the split fell by at most 9.9% (sf)
-       from 1.62 V and 27 C to the corner in the first timer
-       (``runs/timer_trim_step-20261225.txt``). The
-       recorded 20-die sweep is not run yet (open, listed).
+       split_over_offset). With the rows held back for the search to bind,
+       the least step at ss is the step from code 0 to code 1 (0.3 mV), and
+       the least trimmed split is 10.8 mV, 1.50 sigma of the 7.25 mV worst
+       offset sigma (``runs/signoff-timing-20261225.txt``). Both goals are
+       missed (listed). The 20-die sweep at tt and ss is recorded in
+       ``runs/trim_sweep-20261225.txt``.
    * - 2
      - Address reaching the row gates after WLEN at ss makes a read of word
        1 after word 0 return word 0.
@@ -48,8 +47,8 @@ The first eight findings came from the review of the plan.
        predecoded before the edge. WLEN waits for PCB and falls straight
        from CLK.
      - function_corners at ff and ss (trimmed_read), and a read of word 1
-       right after word 0 in every pass of the pattern. The bench item that
-       prints the setup time at ss is not built yet (open, listed).
+       right after word 0 in every pass of the pattern. Row input_setup
+       gives -0.022 ns at ss (``runs/signoff-timing-20261225.txt``).
    * - 3
      - No corner was slow NMOS and hot.
      - serious
@@ -63,23 +62,20 @@ The first eight findings came from the review of the plan.
      - minor
      - Design target of at most 2 sigma of split at code 0 on the typical
        process at the trim condition.
-     - trim_step prints the split at every code. At tt and 1.62 V the split
-       at code 0 was 739 mV with the first timer, and 1056 mV at ss with the
-       present one, because the cell reads at about 120 uA. Every trimmed
-       die passes at code 0 (open, listed). DWL now leads the rows by the
-       two gates of the SE cut, which is not enough to compensate.
+     - Row trim_code0_split: -0.02 mV at tt, 1.62 V, 27 C
+       (``runs/signoff-timing-20261225.txt``). The ten dice of sign-off
+       first pass at codes 1 to 3 and choose 2 to 4.
    * - 5
      - The macro benches were over their CPU budget.
      - serious
-     - The trim search reads a preset array and bisects at most four codes.
-       Decks set a maximum step and save only what their figures need, and
-       the macro decks use the KLU solver.
+     - The trim search reads two preset words at every code in one probe
+       run. Decks set a maximum step and save only what their figures need,
+       and the macro decks use the KLU solver.
      - The CPU of each bench is recorded in the README, and .ci/run prints
-       its own. The clean-clone CI runs took 171 and 182 CPU minutes.
-       macro_typical takes 6.6 to 6.9 minutes (8 budgeted), and a trimmed
-       die 11 to 18, 20 to 22 at ff (15 budgeted). trimmed_read is over
-       its budget and within twice it (open, listed)
-       (``runs/signoff-klu-20261225.txt``).
+       its own: about 242 CPU minutes against 240 (listed). macro_typical
+       takes about 8 minutes (8 budgeted), and a trimmed die 12 to 16
+       minutes, 21 to 23 at ff (20 budgeted, over at ff, listed)
+       (``runs/signoff-timing-20261225.txt``).
    * - 6
      - A read at the boundary of two passes gives no Q edge, so a read that
        never fired SE scores correct.
@@ -188,9 +184,9 @@ from the sign-off run recorded in ``runs/signoff-timing-20261225.txt``.
        SE falls only after the precharge has started, so the inputs
        reconnect to held bit lines.
      - Rows sense_cut and sense_kick (macro_typical, tt) and word_line_cut,
-       trim_kick (trim_step, tt and ss). The cut is 57 to 103 ps over the
-       processes at 1.62 V (``runs/timer_rows_cut-20261225.txt``), and the
-       kick 40 mV at tt. read_energy has four new attempts, 8.05 to
+       trim_kick (trim_step, tt and ss). The cut is 68 ps at tt and 85 ps
+       at ss, and the kick 51 mV in macro_typical and at most 68 mV in
+       trim_step (``runs/signoff-timing-20261225.txt``). read_energy has four new attempts, 8.05 to
        7.29 pJ, and is still missed at 7.66 pJ
        (``runs/read_energy-20261225.txt``, listed).
    * - 11
@@ -252,8 +248,9 @@ below say what was built against each finding.
      - serious
      - The one-run probe (about 16 reads a die), the layout fault aimed at
        LVS, and the CPU of each die printed.
-     - .ci/run prints its CPU time, recorded in
-       ``runs/signoff-timing-20261225.txt``.
+     - .ci/run prints its CPU time: about 242 CPU minutes against 240
+       (``runs/signoff-timing-20261225.txt``, listed). The ff dice take 21
+       to 23 minutes each.
    * - 15
      - A pull-down on every row driver costs about 170 fF of switching gate.
      - serious

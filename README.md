@@ -52,28 +52,40 @@ doc/design_review.rst.
 
 ## 1. Results
 
-Every figure below is from ngspice on the transistor-level schematic with
-estimated wire loads. No layout is drawn yet, so no figure is extracted.
-The run that made each figure is named in the last column (files in runs/).
+Every figure below is from ngspice on the transistor-level netlists with
+estimated wire loads, except that column 15 of the macro and the column of
+sense_offset simulate the C-only extraction of the drawn column. Those rows
+are marked "extracted" (values.csv labels every row "schematic", because
+the other blocks are not drawn; the cells.spice of each run holds the
+extraction). The run that made each figure is named in the last column
+(files in runs/).
 
 | Row | Limit | Figure | Corners | Run |
 |---|---|---|---|---|
-| function_typical | 512 of 512 bits | 512 | tt | signoff-klu-20261225 |
-| function_corners | 512 of 512 bits | 512 in each of 10 dies | all five, 2 dies each | signoff-klu-20261225 |
-| read_access | at most 4.5 ns | 2.32 ns worst (ss) | all five, 2 dies each | signoff-klu-20261225 |
-| bitline_split | at least 4 sigma (goal) | 265 mV least (fs), 32.9 sigma | all five, 2 dies each | signoff-klu-20261225 |
-| sense_offset_sigma | at most 12 mV | 7.08 to 8.05 mV | all five, 30 samples | signoff-klu-20261225 |
-| read_snm | mean - 3 sigma at least 60 mV | 127.2 mV (sf) | all five, 40 samples | signoff-klu-20261225 |
-| write_time | at most 1 ns | 0.333 ns | ss, 30 samples | signoff-klu-20261225 |
-| trim_step | at least 3 sigma (goal) | 35.7 mV, 4.43 sigma | ss | signoff-klu-20261225 |
-| read_energy | at most 6 pJ | 6.32 pJ, missed | tt | signoff-klu-20261225 |
-| array_leakage (stretch) | at most 250 nA | 23.7 nA | ff, 85 C | signoff-klu-20261225 |
-| address_typical (own) | 256 of 256 bits | 256 | tt | signoff-klu-20261225 |
-| sense_once_per_read (own) | 1 SE pulse a read | 1, and none in writes | tt | signoff-klu-20261225 |
-| long_clock (own) | 48 of 48 bits, 1 SE pulse a read, CLK high 50 ns | 48, 1, and none in writes | tt | signoff-klu-20261225 |
+| function_typical (extracted) | 512 of 512 bits | 512 | tt, TRIM 3 | signoff-timing-20261225 |
+| function_corners (extracted) | 512 of 512 bits | 512 in each of 10 dice | all five, 2 dice each | signoff-timing-20261225 |
+| read_access (extracted) | at most 4.5 ns | 3.01 ns worst (ss) | all five, 2 dice each | signoff-timing-20261225 |
+| bitline_split (extracted) | at least 0, 4 sigma (goal) | 10.8 mV least (sf), 1.50 sigma, goal missed | all five, 2 dice each | signoff-timing-20261225 |
+| sense_offset_sigma (extracted) | at most 12 mV | 5.85 to 7.25 mV | all five, 30 samples | signoff-timing-20261225 |
+| sense_offset_extracted | at most 12 mV | see sram_column.toml below | all five, 30 samples | signoff-timing-20261225 |
+| read_snm | mean - 3 sigma at least 60 mV | 127.2 mV (sf) | all five, 40 samples | signoff-timing-20261225 |
+| write_time | at most 1 ns | 0.311 ns | ss, 30 samples | signoff-timing-20261225 |
+| trim_step | at least 3 sigma (goal) | 0.3 mV (code 0 to 1), goal missed | ss | signoff-timing-20261225 |
+| read_energy (extracted) | at most 6 pJ | 7.81 pJ, missed | tt | signoff-timing-20261225 |
+| array_leakage (stretch) | at most 250 nA | 23.7 nA | ff, 85 C | signoff-timing-20261225 |
+| trim_code (extracted) | none | 2 to 4; 3 at tt | all five, 2 dice each | signoff-timing-20261225 |
+| trim_code0_split (own) | at most 16 mV | 0.0 mV | tt, 1.62 V, 27 C | signoff-timing-20261225 |
+| trim_step_at_trim (own) | at least 36 mV | 1.0 (tt), -0.3 mV (ss), missed | tt, ss at 1.62 V, 27 C | signoff-timing-20261225 |
+| word_line_cut, sense_cut (own) | at most 150 ps | 85 ps (ss), 68 ps (tt) | ss; tt | signoff-timing-20261225 |
+| trim_kick, sense_kick (own) | at most 100 mV | 68 mV, 51 mV | tt, ss; tt | signoff-timing-20261225 |
+| sense_delay_history (own) | within 2 ps | 0.09 ps | tt | signoff-timing-20261225 |
+| trim_monotonic (own) | 0 steps that do not rise | 0 | tt | signoff-timing-20261225 |
+| sense_resolve (own) | at most 0.3 ns | 0.81 ns, missed | ss | signoff-timing-20261225 |
 
-Rows that are not met or not built yet are listed in signoff/pending with
-their reasons. CI prints that list.
+The 20-die sweep at tt and ss (runs/trim_sweep-20261225.txt) chose codes 1
+to 4, rejected no die, and read every pattern correctly. Rows that are not
+met or not built yet are listed in signoff/pending with their reasons. CI
+prints that list.
 
 ## 2. Use
 
@@ -115,29 +127,36 @@ matplotlib for the sweep's plot). .ci/run installs the Python packages.
 
 ## 4. Benches and CPU time
 
-The table below gives the CPU time of one run of each bench, as measured
-(the second run of runs/signoff-klu-20261225.txt and the bench records).
-The macro decks use the KLU solver (runs/solver-20261225.txt). The whole CI
-run took 182 CPU minutes (28 minutes on 8 cores) against a budget of 240,
-and .ci/run prints its own CPU time at the end.
+The table below gives the CPU time of one run of each bench (user and
+system time of its processes, not wall time), from the run records named.
+The macro decks use the KLU solver (runs/solver-20261225.txt). The whole
+clean-clone CI run took about 242 CPU minutes (46 minutes on 8 cores, six
+sign-off jobs at a time) against a budget of 240, which is listed in
+signoff/pending, and .ci/run prints its own CPU time at the end
+(runs/signoff-timing-20261225.txt).
 
-| Bench | Form | Runs in sign-off | CPU a run | Budget |
-|---|---|---|---|---|
-| macro_typical | deck, TRIM 3 | tt | 6.9 min | 8 min |
-| macro_address | deck, TRIM 3 | tt | 3.5 min | none |
-| macro_long_clock | deck, TRIM 3, 100 ns cycle | tt | 1.5 min | none |
-| trimmed_read | command | 5 corners, 2 samples | 12 to 18 min (tt, ss, sf, fs), 22 min (ff) | 15 min, over |
-| sense_offset | deck, bisection | 5 corners, 30 samples | 5 to 6 s | 10 s |
-| cell_snm | deck and post script | 5 corners, 40 samples | 0.7 s | 5 s |
-| cell_write | deck | ss, 30 samples | 2 s | 10 s |
-| trim_step | deck, codes 0 to 7 | ss | 61 s | 1 min |
-| array_leakage | deck, transient | ff at 85 C | 5 s | 1 min |
+| Bench | Form | Runs in sign-off | CPU a run | Budget | Record |
+|---|---|---|---|---|---|
+| macro_typical | deck, TRIM 3 | tt | 8.2 min | 8 min | macro_checks-20261225 |
+| macro_address | deck, TRIM 3 | tt | 3.5 min | none | signoff-klu-20261225 |
+| macro_long_clock | deck, TRIM 3, 100 ns cycle | tt | 1.5 min | none | macro_checks-20261225 |
+| macro_trim | deck, history and TRIM steps | tt | 3.2 min | none | macro_checks-20261225 |
+| macro_reread | deck, one word read twice | fs | 0.5 min | none | macro_checks-20261225 |
+| trimmed_read | command, probe and pattern | 5 corners, 2 samples | 12 to 16 min, 21 to 23 min at ff | 20 min, over at ff | signoff-timing-20261225 |
+| trim_step | deck, 8 codes at 4 conditions | tt, ss | about 9 min | 1 min, over | signoff-timing-20261225 |
+| sense_offset | deck, bisection, extracted column | 5 corners, 30 samples | 5 to 6 s | 10 s | signoff-klu-20261225 |
+| cell_snm | deck and post script | 5 corners, 40 samples | 0.7 s | 5 s | signoff-klu-20261225 |
+| cell_write | deck | ss, 30 samples | 2.6 s | 10 s | block_budgets-20261225 |
+| array_leakage | deck, transient | ff at 85 C | 5 s | 1 min | signoff-klu-20261225 |
+| block budgets (precharge_restore, write_edge, sense_q) | decks | 5 corners or ss | 2 to 2.3 s | none | block_budgets-20261225 |
+| input_setup | deck, bisection | ss | 3 min | none | block_budgets-20261225 |
+| timer_delay, decoder_delay | decks | tt | 5 s, 9 s | none | block_budgets-20261225 |
+| bist_sim, bist_flow | commands | no corners | under 1 min, 2.8 min | 10 min | bist-20261225 |
+| column_offset (sram_column.toml) | deck, extracted column | 5 corners, 30 samples | about 6 s | 10 s | signoff-timing-20261225 |
 
-The times of the macro benches are wall times with eight runs sharing the
-machine, and each of these runs is a single thread. Some trimmed dies are
-over their 15-minute budget, which is listed in signoff/pending, and all
-are within the bench's 30-minute limit. The other times are from the bench records of the Sparse 1.3 decks,
-which did not change.
+The trimmed_read and trim_step times are over the plan's budgets. trim_step
+reruns the whole macro for eight codes at four conditions (its corner, the
+trim condition and the two ends), about 15 s a run.
 
 ## 5. Repository
 
