@@ -195,13 +195,15 @@ from the sign-off run recorded in ``runs/signoff-timing-20261225.txt``.
      - serious
      - One probe run a die reads two preset words at every code with TRIM
        stepped between cycles, and the search takes the first passing code
-       from that table. The rows are held back about one step, so code 0
-       fails on every die.
+       from that table. The rows are held back about one step, so codes 0
+       and 1 leave almost no split at the tail's onset.
      - trimmed_read prints first_code, trim_code, rejected (row
        trim_rejected) and cpu_s. Row trim_monotonic of macro_trim, and the
        fault trim_bus_swap, which swaps TRIM0 and TRIM2 in the macro's
-       netlist and fails it. The controller's RTL does not replay the
-       search yet (listed).
+       netlist and fails it. The ten dice of sign-off first pass at codes 1
+       to 3; in the 20-die sweep two of 40 dice passed at code 0
+       (``runs/trim_sweep-20261225.txt``, listed). The controller's RTL
+       does not replay the search yet (listed).
    * - 12
      - Lesser findings: the split was taken at SE's half-supply point; no
        read of one word twice; energy depends on data; stale statements

@@ -149,6 +149,23 @@ what was changed. Run records are in ``runs/``.
    4.4 sigma of the worst offset sigma, above the 3 sigma goal and below the
    4.5 sigma design target.
 
+3.10 High bit line pulled down 0.43 V when SE fell
+   With the sense inputs isolated while SE is high, the tail pulls the
+   floating inputs down to about 0.9 V. SE fell before the precharge
+   started, so the inputs were connected back to the bit lines first and
+   the high line fell 418 to 433 mV in every read at tt. The timer enable
+   now follows PCB instead of WLEN, and the starved stage's pull-up on its
+   start input was removed, so SE falls only after the precharge has
+   started and the inputs reconnect to held bit lines. The move fell to
+   51 mV (``runs/read_energy-20261225.txt``). The old concern of 3.6 no
+   longer holds, because the isolation keeps the restored bit line off the
+   sense amplifier while SE is high.
+
+3.11 Half-width input units missed the offset limit
+   Input units of W 0.75 um cut the read energy from 7.66 to 7.29 pJ, but
+   the redrawn column gave an offset sigma of 15.5 mV at ss. The units are
+   back at W 1.5 um (``runs/read_energy-20261225.txt``).
+
 4. Macro
 --------
 
@@ -195,3 +212,17 @@ what was changed. Run records are in ``runs/``.
    as well and dropped, because it also skips device evaluations and moved
    one Q edge by 57 ps in a 16-read deck. The clean-clone CI runs then took
    171 and 182 CPU minutes (``runs/signoff-klu-20261225.txt``).
+
+4.7 cell_write no longer parsed
+   The word-line driver lost its kill input, and the deck of cell_write
+   still gave it five nodes, so ngspice stopped with "Too many parameters
+   for subcircuit type wl_driver" at every corner. The deck now drives it
+   with four.
+
+4.8 A die that passed at code 0 chose a code with no split
+   In the 20-die sweep one die at tt and one at ss read correctly at code 0
+   and chose code 1, whose split at the tail's onset is -2.1 mV (tt) and
+   6.7 mV (ss). The sense amplifier resolves such a die from the split that
+   builds up after its tail starts to conduct. The miss is listed, and the
+   two dice are outside the samples of sign-off
+   (``runs/trim_sweep-20261225.txt``).

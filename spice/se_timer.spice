@@ -87,8 +87,8 @@ xcload6  RAMPC VDD VSS  trim_cap
 
 * One load on, and one fewer off, hold the rows back by about one step.
 * Codes 0 and 1 then leave almost no split where the tail starts to
-* conduct, and a die passes from code 2 (about 50 mV at tt, 1.62 V), so the
-* search binds on every die.
+* conduct and code 2 about 35 mV (tt, 1.62 V), so most dice first pass at
+* code 1 or 2 and the search binds.
 xcextra  RAMPC VSS VSS  trim_cap
 
 xcdriver  RAMPC ROWEN VDD VSS  se_driver
