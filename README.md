@@ -82,8 +82,10 @@ extraction). The run that made each figure is named in the last column
 | trim_monotonic (own) | 0 steps that do not rise | 0 | tt | signoff-timing-20261225 |
 | sense_resolve (own) | at most 0.3 ns | 0.81 ns, missed | ss | signoff-timing-20261225 |
 
-The 20-die sweep at tt and ss (runs/trim_sweep-20261225.txt) chose codes 1
-to 4, rejected no die, and read every pattern correctly. Rows that are not
+The trim sweep (runs/trim_sweep-20261225.txt, 20 dice at tt and ss, 13 at
+ff) chose codes 1 to 4, rejected no die, and read every pattern correctly.
+Six of its 53 dice passed at code 0 and chose code 1, whose split at the
+tail's onset is near zero (listed). Rows that are not
 met or not built yet are listed in signoff/pending with their reasons. CI
 prints that list.
 
@@ -164,10 +166,12 @@ trim condition and the two ends), about 15 s a run.
 |---|---|
 | cells/ | xschem leaf cells |
 | spice/ | hand-written blocks, and the row decoder and macro typed out by gen_netlists.py |
-| benches/ | ngspice decks and the trim search command bench |
+| layout/ | the Magic script that draws column 15 |
+| rtl/, flow/ | the March C- self-test controller and its OpenROAD flow configuration |
+| benches/ | ngspice decks, their generators, and the trim search command bench |
 | scripts/ | measurement scripts and deck writers |
 | sweeps/ | the bit-cell sizing sweep |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | tests of the scripts, test inputs and planted faults |
-| doc/ | datasheet, review, failures, sizing table and plot |
+| doc/ | datasheet, review, failures, self-test controller, sizing table and plots, layout plot |
 | runs/ | records of recorded runs |
