@@ -6,7 +6,7 @@ S {}
 E {}
 T {wl_driver.sch: word-line driver} -260 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MP L=0.15 W=6 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-T {6 um with no series device. The split grows with the square of the lead while the word line is still rising, so a slow rise made the first trim step small} 40 -120 0 0 0.2 0.2 {}
+T {6 um with no series device. While the word line is still rising the split grows with the square of the time it has been up, so a slow rise made the first trim step small} 40 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MN L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {3 um for a fall within 0.1 ns after the select, the last stage of the cut} 40 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 -60 0 0 {name=l1 lab=AN}

@@ -78,7 +78,7 @@ what was changed. Run records are in ``runs/``.
 
 2.7 First trim step of 8 mV
    While the word line is still rising, the split grows with the square of
-   its lead over SE. The word-line driver's series kill PMOS made the rise
+   the time by which it leads SE. The word-line driver's series kill PMOS made the rise
    about 200 ps long, so the step from code 0 to code 1 was 8.3 mV at tt.
    The driver is now a plain inverter with a 6 um PMOS and the trim loads
    are 3 um, which gives about 33 ps a step
@@ -93,7 +93,14 @@ what was changed. Run records are in ``runs/``.
    die, and the first step of the split, taken at the tail's onset, is under
    1 mV (listed in signoff/pending).
 
-2.9 Start-up pulse taken as the SE edge
+2.9 Missed row edges failed the whole trim_step run
+   With the rows held back, CUT takes the row down before it reaches half
+   the supply at the lowest codes, so the row's edge measures found nothing
+   and signoff took the run as failed. The row's edges are now measured
+   only where its peak passes half the supply, and the split at code 0,
+   near 0 mV by design, is taken as printed.
+
+2.10 Start-up pulse taken as the SE edge
    A uic run starts with every node at 0 V, so SE pulses high for a moment
    before the ramp node charges. The first trim_step measures found that
    pulse. Every edge is now taken after 2 ns, where CLK rises.
