@@ -8,7 +8,7 @@ T {nand3.sch: row select gate, predecoded lines and row enable} -260 -260 0 0 0.
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MPA L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 120 -60 0 0 {name=MPB L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 240 -60 0 0 {name=MPC L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {3 um pull-ups: the select rise is the middle stage of the SE cut} 280 -80 0 0 0.2 0.2 {}
+T {3 um pull-ups: the select rise is the middle stage of the cut} 280 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MNC L=0.15 W=1.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MNB L=0.15 W=1.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MNA L=0.15 W=1.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {nor2.sch: predecode line gated off by SE} -260 -260 0 0 0.3 0.3 {}
+T {nor2.sch: predecode line gated off by CUT} -260 -260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=MPA L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MPB L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {slow series pull-up, the line only returns in the low phase} 40 -180 0 0 0.2 0.2 {}
