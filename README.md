@@ -140,21 +140,21 @@ signoff/pending, and .ci/run prints its own CPU time at the end
 | Bench | Form | Runs in sign-off | CPU a run | Budget | Record |
 |---|---|---|---|---|---|
 | macro_typical | deck, TRIM 3 | tt | 8.2 min | 8 min | macro_checks-20261225 |
-| macro_address | deck, TRIM 3 | tt | 3.5 min | none | signoff-klu-20261225 |
+| macro_address | deck, TRIM 3 | tt | 3.5 min on the previous circuit, not measured again | none | signoff-klu-20261225 |
 | macro_long_clock | deck, TRIM 3, 100 ns cycle | tt | 1.5 min | none | macro_checks-20261225 |
 | macro_trim | deck, history and TRIM steps | tt | 3.2 min | none | macro_checks-20261225 |
 | macro_reread | deck, one word read twice | fs | 0.5 min | none | macro_checks-20261225 |
 | trimmed_read | command, probe and pattern | 5 corners, 2 samples | 12 to 16 min, 21 to 23 min at ff | 20 min, over at ff | signoff-timing-20261225 |
 | trim_step | deck, 8 codes at 4 conditions | tt, ss | about 9 min | 1 min, over | signoff-timing-20261225 |
-| sense_offset | deck, bisection, extracted column | 5 corners, 30 samples | 5 to 6 s | 10 s | signoff-klu-20261225 |
-| cell_snm | deck and post script | 5 corners, 40 samples | 0.7 s | 5 s | signoff-klu-20261225 |
+| sense_offset | deck, bisection, extracted column | 5 corners, 30 samples | 5 to 6 s on the previous circuit, not measured again | 10 s | signoff-klu-20261225 |
+| cell_snm | deck and post script (cell unchanged) | 5 corners, 40 samples | 0.7 s | 5 s | signoff-klu-20261225 |
 | cell_write | deck | ss, 30 samples | 2.6 s | 10 s | block_budgets-20261225 |
-| array_leakage | deck, transient | ff at 85 C | 5 s | 1 min | signoff-klu-20261225 |
+| array_leakage | deck, transient (cell unchanged) | ff at 85 C | 5 s | 1 min | signoff-klu-20261225 |
 | block budgets (precharge_restore, write_edge, sense_q) | decks | 5 corners or ss | 2 to 2.3 s | none | block_budgets-20261225 |
 | input_setup | deck, bisection | ss | 3 min | none | block_budgets-20261225 |
 | timer_delay, decoder_delay | decks | tt | 5 s, 9 s | none | block_budgets-20261225 |
 | bist_sim, bist_flow | commands | no corners | under 1 min, 2.8 min | 10 min | bist-20261225 |
-| column_offset (sram_column.toml) | deck, extracted column | 5 corners, 30 samples | about 6 s | 10 s | signoff-timing-20261225 |
+| column_offset (sram_column.toml) | deck, extracted column | 5 corners, 30 samples | about 6 s by estimate (187 s for the group on six cores, not measured per run) | 10 s | signoff-timing-20261225 |
 
 The trimmed_read and trim_step times are over the plan's budgets. trim_step
 reruns the whole macro for eight codes at four conditions (its corner, the
