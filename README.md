@@ -154,7 +154,7 @@ signoff/pending, and .ci/run prints its own CPU time at the end
 | input_setup | deck, bisection | ss | 3 min | none | block_budgets-20261225 |
 | timer_delay, decoder_delay | decks | tt | 5 s, 9 s | none | block_budgets-20261225 |
 | bist_sim, bist_flow | commands | no corners | under 1 min, 2.8 min | 10 min | bist-20261225 |
-| column_offset (sram_column.toml) | deck, extracted column | 5 corners, 30 samples | about 6 s by estimate (187 s for the group on six cores, not measured per run) | 10 s | signoff-timing-20261225 |
+| column_offset (sram_column.toml) | deck, extracted column | 5 corners, 30 samples | about 7 s by estimate (150 runs in 187 s of wall time on six cores, not measured per run) | 10 s | signoff-timing-20261225 |
 
 The trimmed_read and trim_step times are over the plan's budgets. trim_step
 reruns the whole macro for eight codes at four conditions (its corner, the
