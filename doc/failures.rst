@@ -227,9 +227,9 @@ what was changed. Run records are in ``runs/``.
    with four.
 
 4.8 A die that passed at code 0 chose a code with no split
-   In the trim sweep one die at tt, one at ss and 4 of 13 at ff read
+   In the trim sweep one die at tt, one at ss and 5 of 20 at ff read
    correctly at code 0 and chose code 1, whose split at the tail's onset is
-   -5.0 to 6.7 mV. The sense amplifier resolves such a die from the split that
+   -5.8 to 6.7 mV. The sense amplifier resolves such a die from the split that
    builds up after its tail starts to conduct. The miss is listed, and
    these dice are outside the samples of sign-off
    (``runs/trim_sweep-20261225.txt``).

@@ -82,9 +82,9 @@ extraction). The run that made each figure is named in the last column
 | trim_monotonic (own) | 0 steps that do not rise | 0 | tt | signoff-timing-20261225 |
 | sense_resolve (own) | at most 0.3 ns | 0.81 ns, missed | ss | signoff-timing-20261225 |
 
-The trim sweep (runs/trim_sweep-20261225.txt, 20 dice at tt and ss, 13 at
+The trim sweep (runs/trim_sweep-20261225.txt, 20 dice each at tt, ss and
 ff) chose codes 1 to 4, rejected no die, and read every pattern correctly.
-Six of its 53 dice passed at code 0 and chose code 1, whose split at the
+Seven of its 60 dice passed at code 0 and chose code 1, whose split at the
 tail's onset is near zero (listed). Rows that are not
 met or not built yet are listed in signoff/pending with their reasons. CI
 prints that list.
