@@ -8,10 +8,15 @@ The probe runs at trim_vdd and trim_temp on the corner's process, as the
 tester does. Two words preset to 0x5555 and 0xAAAA put both polarities on
 every column. They are read at code 0, then the TRIM pins step up between
 cycles and they are read at every code to 7, 16 reads in one ngspice
-session. The search takes the first passing code upward from code 0 in that
-table, and the chosen code is that code plus one guard step. A die whose
-first passing code is 7, or that never passes, is rejected. The macro then
-writes and reads the pattern at the corner with the chosen code.
+session. The self-test controller's own RTL then replays its search on that
+table in Icarus, against a behavioural macro that reads wrong data at every
+failing code, so trim_code and rejected are the controller's outputs. It
+stops at the first passing code upward from code 0 and sets TRIM one guard
+step above it. A die whose first passing code is 7, or that never passes, is
+rejected with TRIM held at 7. The macro then writes and reads the pattern at
+the corner with the controller's TRIM, rejected or not. first_code is the
+table's own first passing code, and search_agrees is 1 when the controller's
+TRIM and reject equal the rule applied to the table.
 
 The probe leaves out what the final pattern covers: it reads only words 0
 and 1, so a weak cell in another row is seen only by the final run, and its
@@ -35,6 +40,8 @@ import pattern  # noqa: E402
 
 CODES = 8
 NGSPICE_SECONDS = 1800
+REPLAY_SOURCES = ("rtl/segmora_bist.sv", "tests/bist/segmora_model.sv", "tests/bist/segmora_bist_replay_tb.sv")
+REPLAY_FIGURES = ("trim", "reject", "done")
 
 
 class BenchError(Exception):
@@ -126,6 +133,59 @@ def non_monotonic(table):
     return sum(1 for passed in table[first:] if not passed)
 
 
+def pass_mask(table):
+    """Bit c set when code c passes."""
+    return sum(1 << code for code, passed in enumerate(table) if passed)
+
+
+def table_rule(table):
+    """TRIM and reject that the search rule gives for the table."""
+    first = first_passing_code(table)
+    return min(first + 1, CODES - 1), first >= CODES - 1
+
+
+# ----------------------------------------------------------------------------
+# Controller replay
+# ----------------------------------------------------------------------------
+
+def run_tool(name, command, workdir):
+    log = workdir / f"{name}.log"
+    try:
+        result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise BenchError(f"{name}: {command[0]} not found") from None
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: {command[0]} exited with {result.returncode}, see {log}")
+    return result.stdout
+
+
+def compile_replay(workdir, root):
+    image = workdir / "replay.vvp"
+    sources = [str(root / source) for source in REPLAY_SOURCES]
+    run_tool("replay_compile", ["iverilog", "-g2012", "-o", str(image)] + sources, workdir)
+    return image
+
+
+def read_replay(text):
+    """TRIM and reject from the replay's output, each printed exactly once."""
+    values = {}
+    for name in REPLAY_FIGURES:
+        found = re.findall(rf"(?m)^{name} = (.*)$", text)
+        if len(found) != 1 or not re.fullmatch(r"[0-9]+", found[0]):
+            raise BenchError(f"replay: expected one line '{name} = N', found {found}")
+        values[name] = int(found[0])
+    if values["done"] != 1 or values["trim"] >= CODES or values["reject"] > 1:
+        raise BenchError(f"replay: done {values['done']}, trim {values['trim']}, reject {values['reject']}")
+    return values["trim"], bool(values["reject"])
+
+
+def replay(image, mask, workdir):
+    """The controller's TRIM and reject after its search on a pass mask."""
+    output = run_tool("replay", ["vvp", "-n", str(image), f"+mask={mask}"], workdir)
+    return read_replay(output)
+
+
 def main():
     workdir = pathlib.Path(environment("SIGNOFF_DIR"))
     corner_header = environment("SIGNOFF_HEADER")
@@ -133,16 +193,20 @@ def main():
     trim_vdd = float(environment("SIGNOFF_TRIM_VDD"))
     trim_temp = float(environment("SIGNOFF_TRIM_TEMP"))
 
+    # The replay is compiled ahead of the probe, so a missing Icarus fails
+    # in seconds rather than after the probe's ngspice run.
+    image = compile_replay(workdir, ROOT)
+
     trim_header = header_at(corner_header, trim_vdd, trim_temp, workdir / "trim_header.spice")
     table = probe(str(trim_header), workdir, trim_vdd)
-    first = first_passing_code(table)
-    rejected = first >= CODES - 1
-    chosen = min(first + 1, CODES - 1)
-    print(f"probe_pass_mask = {sum(1 << code for code, passed in enumerate(table) if passed)}")
+    mask = pass_mask(table)
+    chosen, rejected = replay(image, mask, workdir)
+    print(f"probe_pass_mask = {mask}")
     print(f"probe_non_monotonic = {non_monotonic(table)}")
-    print(f"first_code = {first}")
+    print(f"first_code = {first_passing_code(table)}")
     print(f"trim_code = {chosen}")
     print(f"rejected = {int(rejected)}")
+    print(f"search_agrees = {int((chosen, rejected) == table_rule(table))}")
 
     sequence = pattern.march()
     saves = macro_deck.macro_saves(False) + ["v(xdut.se)"]

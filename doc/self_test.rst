@@ -120,6 +120,12 @@ is steady for two cycles before the first access at the new code. After a
 search of n codes, done rises 323 n cycles after the edge that samples
 start (about 26 us for eight codes at a 10 ns clock).
 
+The trimmed_read bench of the macro replays this search on every die. Its
+probe finds which codes read correctly at the trim condition, and the RTL
+then runs in Icarus against the behavioural macro, which reads wrong data at
+every code that failed in the probe (tests/bist/segmora_bist_replay_tb.sv).
+The TRIM and reject outputs are the code and verdict that the bench prints.
+
 The results of a search are given in the table below, where c is the first
 passing code.
 
