@@ -1,4 +1,4 @@
-* timer_delay: SE delay at codes 0 and 7 and the row-enable delay of se_timer
+* timer_delay: SE delay at every code and the row-enable delay of se_timer
 * ----------------------------------------------------------------------------
 * timer_delay.sp: sense-enable timer alone on its macro loads
 * ----------------------------------------------------------------------------
@@ -129,16 +129,15 @@ xhold vss vss rowen vss vss vdd vdd hold sky130_fd_sc_hd__or3_4
 .save v(start) v(copyin) v(se) v(rowen)
 
 * ----------------------------------------------------------------------------
-* Measures, code 0 then code 7
+* Measures, every code
 * ----------------------------------------------------------------------------
 
 .control
 let mid = 0.5 * vsup
-let delay = vector(2)
+let delay = vector(8)
 let rowen_delay = 0
-let run_index = 0
-while run_index < 2
-  let code = 7 * run_index
+let code = 0
+while code < 8
   alterparam code = $&code
   reset
   run
@@ -150,8 +149,8 @@ while run_index < 2
     echo "error: SE did not rise after START"
     quit 1
   end
-  let delay[run_index] = (t_se - t_start) * 1e9
-  if run_index = 0
+  let delay[code] = (t_se - t_start) * 1e9
+  if code = 0
     let t_copy = -1
     let t_rowen = -1
     meas tran t_copy  when v(copyin)=mid rise=1
@@ -162,15 +161,28 @@ while run_index < 2
     end
     let rowen_delay = (t_rowen - t_copy) * 1e9
   end
-  let run_index = run_index + 1
+  let code = code + 1
 end
+
+let least_step = delay[1] - delay[0]
+let code = 2
+while code < 8
+  let step = delay[code] - delay[code - 1]
+  if step < least_step
+    let least_step = step
+  end
+  let code = code + 1
+end
+
 let se_code0_ns = delay[0]
-let se_code7_ns = delay[1]
+let se_code7_ns = delay[7]
 let trim_range_ns = se_code7_ns - se_code0_ns
+let least_step_ns = least_step
 let rowen_ns = rowen_delay
 echo "se_code0_ns = $&se_code0_ns"
 echo "se_code7_ns = $&se_code7_ns"
 echo "trim_range_ns = $&trim_range_ns"
+echo "least_step_ns = $&least_step_ns"
 echo "rowen_ns = $&rowen_ns"
 .endc
 .end
