@@ -10,7 +10,7 @@ CONFIG     := signoff/segmora.toml
 CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETS  := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells netlists main test signoff sim sweeps sweep crossings clean
+.PHONY: all cells netlists main test signoff sim sweeps sweep crossings plots clean
 
 all: netlists cells
 
@@ -110,6 +110,24 @@ crossings: netlists cells
 	$(PYTHON) scripts/crossings.py --out $(CROSSINGS)
 	signoff validate $(CROSSINGS)
 	signoff run $(CROSSINGS) -j 2 --out build/crossings-budgets/run
+
+# ----------------------------------------------------------------------------
+# Datasheet plots, from the records in runs/ and two short runs
+# ----------------------------------------------------------------------------
+
+# The butterfly reruns cell_snm at tt without mismatch, and the read waveform
+# is one 40 ns macro run (about 2 CPU minutes and 2.7 GB). The failure plot
+# needs the model's record, so it runs last and fails until that exists.
+MODEL_RECORD  := runs/model-20261225.txt
+WAVEFORM_DATA := build/plots/read_waveform/run/spec/read_waveform/tt/read_waveform.dat
+
+plots: netlists cells layout
+	$(PYTHON) scripts/plot_butterfly.py --simulate build/plots/butterfly doc/bitcell_butterfly.png
+	$(PYTHON) scripts/plot_read_waveform.py simulate build/plots/read_waveform
+	$(PYTHON) scripts/plot_read_waveform.py plot $(WAVEFORM_DATA) doc/read_waveform.png
+	$(PYTHON) scripts/plot_trim.py split runs/signoff-timing-20261225.txt doc/trim_split.png \
+	    $(if $(wildcard $(MODEL_RECORD)),--model $(MODEL_RECORD))
+	$(PYTHON) scripts/plot_trim.py failure $(MODEL_RECORD) doc/trim_failure.png
 
 clean:
 	rm -rf build

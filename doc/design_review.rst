@@ -201,9 +201,12 @@ from the sign-off run recorded in ``runs/signoff-timing-20261225.txt``.
        trim_rejected) and cpu_s. Row trim_monotonic of macro_trim, and the
        fault trim_bus_swap, which swaps TRIM0 and TRIM2 in the macro's
        netlist and fails it. The ten dice of sign-off first pass at codes 1
-       to 3; in the 20-die sweep two of 40 dice passed at code 0
-       (``runs/trim_sweep-20261225.txt``, listed). The controller's RTL
-       does not replay the search yet (listed).
+       to 3; in the 20-die sweep at tt, ss and ff seven of 60 dice passed
+       at code 0 (``runs/trim_sweep-20261225.txt``, listed). The
+       controller's RTL replays the search on each die's probe table in
+       Icarus, and row trim_search_agrees checks its choice against the
+       tester's rule (tests/test_trimmed_read.py runs the replay on known
+       tables).
    * - 12
      - Lesser findings: the split was taken at SE's half-supply point; no
        read of one word twice; energy depends on data; stale statements
@@ -217,7 +220,9 @@ from the sign-off run recorded in ``runs/signoff-timing-20261225.txt``.
        reread_hot at fs, and rows precharge_restore, write_edge,
        sense_resolve, q_edge, timer_trim_range and decoder_dwl
        (``runs/block_budgets-20261225.txt``). sense_resolve is missed at
-       ss (listed). Energy by data pattern is not run yet (listed).
+       ss (listed). Row read_energy_pattern of macro_energy takes the worst of
+       all-zeros, all-ones and checkerboard words, 8.10 pJ for all-ones
+       (``runs/energy_pattern-20261225.txt``, listed).
 
 4. Findings of the review of the changed plan
 ---------------------------------------------

@@ -81,6 +81,11 @@ extraction). The run that made each figure is named in the last column
 | sense_delay_history (own) | within 2 ps | 0.09 ps | tt | signoff-timing-20261225 |
 | trim_monotonic (own) | 0 steps that do not rise | 0 | tt | signoff-timing-20261225 |
 | sense_resolve (own) | at most 0.3 ns | 0.81 ns, missed | ss | signoff-timing-20261225 |
+| model_agreement | at most 15 % | 0.03 % (9.4 % at ss, not judged there) | tt | model-20261225 |
+| model_code (stretch) | none | 3 at tt, ff and sf, 4 at ss and fs | all five | model-20261225 |
+| read_energy_pattern (own, extracted) | at most 6 pJ | 8.10 pJ for all ones, missed | tt, TRIM 3 | energy_pattern-20261225 |
+| timer_least_step (own) | at least 9.2 ps | 24.4 ps | tt | block_budgets-20261225 |
+| trim_search_agrees (own) | controller equals the search rule | not run yet on the dice of sign-off | all five, 2 dice each | none yet |
 
 The trim sweep (runs/trim_sweep-20261225.txt, 20 dice each at tt, ss and
 ff) chose codes 1 to 4, rejected no die, and read every pattern correctly.
@@ -97,8 +102,9 @@ whole macro at the typical corner:
     make main
 
 The tests of the project's own scripts (macro checker and deck writer, trim
-search, sweep table, crossings configuration, self-test flow reports, read
-SNM, leakage deck, sizing sweep helpers):
+search and its replay through the self-test controller, error model, read
+energy by word, plot parsers, sweep table, crossings configuration,
+self-test flow reports, read SNM, leakage deck, sizing sweep helpers):
 
     make test
 
@@ -110,7 +116,9 @@ and `make signoff` runs the whole sign-off. Longer runs are kept outside
 CI and recorded in runs/: `make sweeps` runs the bit-cell sizing sweep,
 `make sweep` the 20-die trim sweep at tt, ss and ff, and `make crossings`
 the shortest bench of each block at the crossings of ss and ff with both
-supply ends and both temperatures.
+supply ends and both temperatures, and `make plots` remakes the datasheet's
+plots from the records in runs/ (it reruns the butterfly and one short
+macro read).
 
 ## 3. Sign-off
 
@@ -125,7 +133,7 @@ signoff/pending.
 The project also needs ngspice, xschem, Magic, Netgen, Icarus Verilog,
 Yosys, OpenROAD with its flow scripts under FLOW_HOME, and the sky130A PDK
 under PDK_ROOT, and Python 3 with numpy and scipy (pytest for the tests,
-matplotlib for the sweep's plot). .ci/run installs the Python packages.
+matplotlib for the sweep's and the datasheet's plots). .ci/run installs the Python packages.
 
 ## 4. Benches and CPU time
 
@@ -133,9 +141,10 @@ The table below gives the CPU time of one run of each bench (user and
 system time of its processes, not wall time), from the run records named.
 The macro decks use the KLU solver (runs/solver-20261225.txt). The whole
 clean-clone CI run took about 242 CPU minutes (46 minutes on 8 cores, six
-sign-off jobs at a time) against a budget of 240, which is listed in
-signoff/pending, and .ci/run prints its own CPU time at the end
-(runs/signoff-timing-20261225.txt).
+sign-off jobs at a time) against a budget of 240 before the model and
+macro_energy were added (runs/signoff-timing-20261225.txt). Those add
+about 42 CPU minutes by estimate from their own runs, so the overrun is
+listed in signoff/pending, and .ci/run prints its own CPU time at the end.
 
 | Bench | Form | Runs in sign-off | CPU a run | Budget | Record |
 |---|---|---|---|---|---|
@@ -152,7 +161,9 @@ signoff/pending, and .ci/run prints its own CPU time at the end
 | array_leakage | deck, transient (cell unchanged) | ff at 85 C | 5 s | 1 min | signoff-klu-20261225 |
 | block budgets (precharge_restore, write_edge, sense_q) | decks | 5 corners or ss | 2 to 2.3 s | none | block_budgets-20261225 |
 | input_setup | deck, bisection | ss | 3 min | none | block_budgets-20261225 |
-| timer_delay, decoder_delay | decks | tt | 5 s, 9 s | none | block_budgets-20261225 |
+| timer_delay, decoder_delay | decks, timer at all eight codes | tt | 14 s, 9 s | none | block_budgets-20261225 |
+| model | command, read path at 8 codes and 4 conditions, 16 offset draws, .noise | 5 corners | 6.7 to 8.4 min | about 8 min | model-20261225 |
+| macro_energy | deck, ten reads of preset words | tt | 1.9 min | none | energy_pattern-20261225 |
 | bist_sim, bist_flow | commands | no corners | under 1 min, 2.8 min | 10 min | bist-20261225 |
 | column_offset (sram_column.toml) | deck, extracted column | 5 corners, 30 samples | about 7 s by estimate (150 runs in 187 s of wall time on six cores, not measured per run) | 10 s | signoff-timing-20261225 |
 
