@@ -1,6 +1,6 @@
-* input_setup: least setup of A, D and WE before CLK through the input latches
+* input_setup: least setup and hold of A, D and WE about CLK through the input latches
 * ----------------------------------------------------------------------------
-* input_setup.sp: input setup time of the control block
+* input_setup.sp: input setup and hold times of the control block
 * ----------------------------------------------------------------------------
 
 .include $ROOT/spice/ctrl.spice
@@ -11,6 +11,10 @@
 * source lead of the data edge before the CLK edge, one per direction
 .param lead_rise = 2n
 .param lead_fall = 2n
+
+* time after the CLK edge at which the source takes the change back
+.param hold_rise = 0.5n
+.param hold_fall = 0.5n
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -25,11 +29,12 @@ vbench vdd_b 0 {vdd}
 * ----------------------------------------------------------------------------
 
 * CLK rises at 2 ns and 12 ns. Data rises before the first edge and falls
-* before the second, and each change is taken back 0.5 ns after the edge
-* (the hold time), so a latch that is still open loses the value.
+* before the second, and each change is taken back after the edge, so a
+* latch that is still open loses the value.
 vclk  clk_s  0 pwl(0 0  2n 0  2.1n {vdd}  7n {vdd}  7.1n 0  12n 0  12.1n {vdd})
-vdata data_s 0 pwl(0 0  {2n - lead_rise} 0  {2.1n - lead_rise} {vdd}  2.5n {vdd}  2.6n 0
-+                 8n 0  8.1n {vdd}  {12n - lead_fall} {vdd}  {12.1n - lead_fall} 0  12.5n 0  12.6n {vdd})
+vdata data_s 0 pwl(0 0  {2n - lead_rise} 0  {2.1n - lead_rise} {vdd}  {2n + hold_rise} {vdd}
++                 {2.1n + hold_rise} 0  8n 0  8.1n {vdd}  {12n - lead_fall} {vdd}  {12.1n - lead_fall} 0
++                 {12n + hold_fall} 0  {12.1n + hold_fall} {vdd})
 vce   ce_s   0 {vdd}
 
 xbclk clk_s vss vss vdd_b vdd_b clk sky130_fd_sc_hd__buf_8
@@ -179,43 +184,75 @@ xbias  biasen vss vbn vdd vss delay_bias
 * Bisection
 * ----------------------------------------------------------------------------
 
-* Both directions are bisected at once over the source lead, 10 steps each
-* from -0.3 ns to 2 ns. A direction counts as taken when every latched
-* output is past 90% of its swing 3 ns after the edge, and the enable that
-* the old WE would give (RDEN into a write, WEN into a read) stays below 10%
-* of the supply. The setup is then timed at the pins, CLK at half the supply
-* against A0 at half the supply.
+* Both directions are bisected at once, 10 steps each: first the source
+* lead before the edge, from -0.3 ns to 2 ns, with the change taken back
+* 0.5 ns after it; then, with a 2 ns lead, the time after the edge at which
+* the change is taken back, from -0.2 ns to 0.5 ns. A direction counts as
+* taken when every latched output is past 90% of its swing 3 ns after the
+* edge, and the enable that the old WE would give (RDEN into a write, WEN
+* into a read) stays below 10% of the supply. Setup and hold are then timed
+* at the pins, CLK at half the supply against A0 at half the supply.
 .control
 let hi = 0.9 * vsup
 let lo = 0.1 * vsup
 let mid = 0.5 * vsup
-let lead = vector(2)
+let trial = vector(2)
 let pass = vector(2)
-let bound_lo = vector(2)
-let bound_hi = vector(2)
-let bound_lo[0] = -0.3e-9
-let bound_lo[1] = -0.3e-9
-let bound_hi[0] = 2e-9
-let bound_hi[1] = 2e-9
+let setup_lo = vector(2)
+let setup_hi = vector(2)
+let hold_lo = vector(2)
+let hold_hi = vector(2)
+let setup_lo[0] = -0.3e-9
+let setup_lo[1] = -0.3e-9
+let setup_hi[0] = 2e-9
+let setup_hi[1] = 2e-9
+let hold_lo[0] = -0.2e-9
+let hold_lo[1] = -0.2e-9
+let hold_hi[0] = 0.5e-9
+let hold_hi[1] = 0.5e-9
 let step = 0
 let failed = 0
-repeat 12
-  if step = 0
-    let lead[0] = bound_hi[0]
-    let lead[1] = bound_hi[1]
+repeat 24
+  let phase = floor(step / 12)
+  let within = step - 12 * phase
+  let good = vector(2)
+  let bad = vector(2)
+  if phase = 0
+    let good[0] = setup_hi[0]
+    let good[1] = setup_hi[1]
+    let bad[0] = setup_lo[0]
+    let bad[1] = setup_lo[1]
+  else
+    let good[0] = hold_hi[0]
+    let good[1] = hold_hi[1]
+    let bad[0] = hold_lo[0]
+    let bad[1] = hold_lo[1]
   end
-  if step = 1
-    let lead[0] = bound_lo[0]
-    let lead[1] = bound_lo[1]
+  if within = 0
+    let trial[0] = good[0]
+    let trial[1] = good[1]
   end
-  if step > 1
-    let lead[0] = (bound_lo[0] + bound_hi[0]) / 2
-    let lead[1] = (bound_lo[1] + bound_hi[1]) / 2
+  if within = 1
+    let trial[0] = bad[0]
+    let trial[1] = bad[1]
   end
-  let lead_r = lead[0]
-  let lead_f = lead[1]
-  alterparam lead_rise = $&lead_r
-  alterparam lead_fall = $&lead_f
+  if within > 1
+    let trial[0] = (good[0] + bad[0]) / 2
+    let trial[1] = (good[1] + bad[1]) / 2
+  end
+  let value_r = trial[0]
+  let value_f = trial[1]
+  if phase = 0
+    alterparam lead_rise = $&value_r
+    alterparam lead_fall = $&value_f
+    alterparam hold_rise = 0.5e-9
+    alterparam hold_fall = 0.5e-9
+  else
+    alterparam lead_rise = 2e-9
+    alterparam lead_fall = 2e-9
+    alterparam hold_rise = $&value_r
+    alterparam hold_fall = $&value_f
+  end
   reset
   run
   meas tran v_al0 find v(al0) at=5n
@@ -264,28 +301,41 @@ repeat 12
   meas tran v_wel find v(wel) at=15n
   meas tran wen_peak max v(wen) from=12n to=15n
   let pass[1] = (wen_peak lt lo) and (v_al0 lt lo) and (v_al1 lt lo) and (v_al2 lt lo) and (v_al3 lt lo) and (v_din0 lt lo) and (v_din1 lt lo) and (v_din2 lt lo) and (v_din3 lt lo) and (v_din4 lt lo) and (v_din5 lt lo) and (v_din6 lt lo) and (v_din7 lt lo) and (v_din8 lt lo) and (v_din9 lt lo) and (v_din10 lt lo) and (v_din11 lt lo) and (v_din12 lt lo) and (v_din13 lt lo) and (v_din14 lt lo) and (v_din15 lt lo) and (v_wel lt lo)
-  if step = 0
+  if within = 0
     if (pass[0] = 0) or (pass[1] = 0)
-      echo "error: inputs not taken even 2 ns before CLK"
+      echo "error: inputs not taken at the easy end of the range, phase $&phase"
       let failed = 1
     end
   end
-  if step = 1
+  if within = 1
     if (pass[0] = 1) or (pass[1] = 1)
-      echo "error: inputs taken even after CLK, outside the range"
+      echo "error: inputs taken at the hard end of the range, phase $&phase"
       let failed = 1
     end
   end
-  if step > 1
-    if pass[0] = 1
-      let bound_hi[0] = lead[0]
+  if within > 1
+    if phase = 0
+      if pass[0] = 1
+        let setup_hi[0] = trial[0]
+      else
+        let setup_lo[0] = trial[0]
+      end
+      if pass[1] = 1
+        let setup_hi[1] = trial[1]
+      else
+        let setup_lo[1] = trial[1]
+      end
     else
-      let bound_lo[0] = lead[0]
-    end
-    if pass[1] = 1
-      let bound_hi[1] = lead[1]
-    else
-      let bound_lo[1] = lead[1]
+      if pass[0] = 1
+        let hold_hi[0] = trial[0]
+      else
+        let hold_lo[0] = trial[0]
+      end
+      if pass[1] = 1
+        let hold_hi[1] = trial[1]
+      else
+        let hold_lo[1] = trial[1]
+      end
     end
   end
   let step = step + 1
@@ -295,11 +345,13 @@ if failed = 1
   quit 1
 end
 
-* last run at the least passing leads, timed at the pins
-let lead_r = bound_hi[0]
-let lead_f = bound_hi[1]
-alterparam lead_rise = $&lead_r
-alterparam lead_fall = $&lead_f
+* last runs at the least passing leads and holds, timed at the pins
+let value_r = setup_hi[0]
+let value_f = setup_hi[1]
+alterparam lead_rise = $&value_r
+alterparam lead_fall = $&value_f
+alterparam hold_rise = 0.5e-9
+alterparam hold_fall = 0.5e-9
 reset
 run
 let t_clk1 = -1
@@ -320,5 +372,30 @@ echo "setup_rise_ns = $&setup_rise_ns"
 echo "setup_fall_ns = $&setup_fall_ns"
 let setup_ns = max(setup_rise_ns, setup_fall_ns)
 echo "setup_ns = $&setup_ns"
+
+let value_r = hold_hi[0]
+let value_f = hold_hi[1]
+alterparam lead_rise = 2e-9
+alterparam lead_fall = 2e-9
+alterparam hold_rise = $&value_r
+alterparam hold_fall = $&value_f
+reset
+run
+let t_back_r = -1
+let t_back_f = -1
+meas tran t_clk1 when v(clk)=mid rise=1
+meas tran t_clk2 when v(clk)=mid rise=2
+meas tran t_back_r when v(a0)=mid fall=1
+meas tran t_back_f when v(a0)=mid rise=3
+if (t_clk1 le 0) or (t_clk2 le 0) or (t_back_r le 0) or (t_back_f le 0)
+  echo "error: an edge at the pins is missing"
+  quit 1
+end
+let hold_rise_ns = (t_back_r - t_clk1) * 1e9
+let hold_fall_ns = (t_back_f - t_clk2) * 1e9
+echo "hold_rise_ns = $&hold_rise_ns"
+echo "hold_fall_ns = $&hold_fall_ns"
+let hold_ns = max(hold_rise_ns, hold_fall_ns)
+echo "hold_ns = $&hold_ns"
 .endc
 .end

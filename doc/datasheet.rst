@@ -207,9 +207,8 @@ read.
 The input timing and the access time are given in the table below. The
 setup time is negative because the input latches close on a copy of CLK
 delayed by an OR gate. The self-test controller is timed with the larger
-budgets of its flow, and its hold slack is 0.078 ns against them. The hold
-time is not measured on its own. The access of the 60 swept dice is given
-in section 5.3.
+budgets of its flow, and its hold slack is 0.078 ns against them. The
+access of the 60 swept dice is given in section 5.3.
 
 .. list-table::
    :header-rows: 1
@@ -224,6 +223,11 @@ in section 5.3.
      - ss
      - -0.022 ns
      - signoff-timing-20261225
+   * - Input hold, A, D and WE after CLK, measured
+     - th
+     - ss
+     - 0.104 ns
+     - block_budgets-20261225
    * - Input setup, budget of the self-test controller's flow
      - tsu
      - every corner
@@ -615,6 +619,16 @@ without mismatch, and the low node of a read rises to 236 mV.
    Read butterfly of the bit cell at tt, 1.8 V, 27 C, with the word line and
    both bit lines at VDD and no mismatch. The squares are the largest in
    each lobe. Run: runs/butterfly-20261225.txt.
+
+The drawn column is shown below. The bit cells are mirrored in pairs, and
+the sense amplifier's input and latch pairs are split into unit devices
+placed ABBA with a dummy at each end.
+
+.. figure:: sram_column_layout.png
+   :width: 100%
+
+   Layout of column 15, drawn by layout/sram_column.tcl and plotted by
+   ``make layout_plot``. Run: runs/column_area-20261225.txt.
 
 7. Self-test controller
 -----------------------

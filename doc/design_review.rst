@@ -282,9 +282,10 @@ below say what was built against each finding.
      - Rows trim_code6_split and trim_step_at_trim at tt and ss, the
        processes at the trim condition in
        ``runs/timer_rows_cut-20261225.txt``, decoder_dwl for the rows'
-       path, and input_setup at ss, whose figure the flow's constraints
-       use.
+       path, and input_setup and input_hold at ss, which the flow's
+       constraints cover.
      - The split at code 6 is met. The step from code 0 to code 1 is under
        1 mV, because the rows are held back for the search to bind, so
-       trim_step_at_trim is missed (listed). input_setup is -0.031 ns at ss
-       against the 1.5 ns of the constraints.
+       trim_step_at_trim is missed (listed). At ss the setup is -0.022 ns
+       and the hold 0.104 ns, against the 1.5 ns and 0.5 ns of the
+       constraints (``runs/block_budgets-20261225.txt``).

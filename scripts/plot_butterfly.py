@@ -30,26 +30,8 @@ def largest_squares(q_forced, qb_response, qb_forced, q_response):
     ends, one on each curve, are opposite corners of the square. The lobe
     "q0" holds the state Q = 0 (upper left), "q1" the state Q = 1.
     """
-    q_forced, qb_response = snm_butterfly._check_curve(q_forced, qb_response, "forward")
-    qb_forced, q_response = snm_butterfly._check_curve(qb_forced, q_response, "reverse")
-
+    u, forward, reverse = snm_butterfly.rotated(q_forced, qb_response, qb_forced, q_response)
     root2 = math.sqrt(2.0)
-    u_forward = (q_forced - qb_response) / root2
-    v_forward = (q_forced + qb_response) / root2
-    u_reverse = (q_response - qb_forced) / root2
-    v_reverse = (q_response + qb_forced) / root2
-    order = np.argsort(u_forward, kind="stable")
-    u_forward, v_forward = u_forward[order], v_forward[order]
-    order = np.argsort(u_reverse, kind="stable")
-    u_reverse, v_reverse = u_reverse[order], v_reverse[order]
-
-    low = max(u_forward[0], u_reverse[0])
-    high = min(u_forward[-1], u_reverse[-1])
-    if not (low < 0.0 < high):
-        raise ValueError("curves do not span both sides of the diagonal")
-    u = np.linspace(low, high, snm_butterfly.GRID_POINTS)
-    forward = np.interp(u, u_forward, v_forward)
-    reverse = np.interp(u, u_reverse, v_reverse)
     gap = forward - reverse
 
     squares = {}

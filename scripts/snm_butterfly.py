@@ -30,19 +30,15 @@ def _check_curve(forced, response, name):
     return forced, response
 
 
-def lobes(q_forced, qb_response, qb_forced, q_response):
-    """Side of the largest square in each lobe, in volts.
+def rotated(q_forced, qb_response, qb_forced, q_response):
+    """Both curves turned by 45 degrees onto one grid across the diagonal.
 
-    The forward curve is QB against a forced Q, the reverse curve Q against
-    a forced QB, both drawn in the (Q, QB) plane. Returns (q_low, q_high):
-    q_low is the lobe of the state Q=0 (upper left), q_high that of Q=1.
-    A lobe that has closed gives a negative value, the closest approach of
-    the two curves, so statistics stay continuous through a failing sample.
+    Returns (u, forward, reverse): u runs across the diagonal, and forward
+    and reverse are the two curves' distance along it at each u.
     """
     q_forced, qb_response = _check_curve(q_forced, qb_response, "forward")
     qb_forced, q_response = _check_curve(qb_forced, q_response, "reverse")
 
-    # Rotate by 45 degrees, u across the diagonal, v along it
     root2 = math.sqrt(2.0)
     u_forward = (q_forced - qb_response) / root2
     v_forward = (q_forced + qb_response) / root2
@@ -61,9 +57,22 @@ def lobes(q_forced, qb_response, qb_forced, q_response):
         raise ValueError("curves do not span both sides of the diagonal")
 
     u = np.linspace(low, high, GRID_POINTS)
-    gap = np.interp(u, u_forward, v_forward) - np.interp(u, u_reverse, v_reverse)
-    q_low = np.max(gap[u <= 0.0]) / root2
-    q_high = np.max(-gap[u >= 0.0]) / root2
+    return u, np.interp(u, u_forward, v_forward), np.interp(u, u_reverse, v_reverse)
+
+
+def lobes(q_forced, qb_response, qb_forced, q_response):
+    """Side of the largest square in each lobe, in volts.
+
+    The forward curve is QB against a forced Q, the reverse curve Q against
+    a forced QB, both drawn in the (Q, QB) plane. Returns (q_low, q_high):
+    q_low is the lobe of the state Q=0 (upper left), q_high that of Q=1.
+    A lobe that has closed gives a negative value, the closest approach of
+    the two curves, so statistics stay continuous through a failing sample.
+    """
+    u, forward, reverse = rotated(q_forced, qb_response, qb_forced, q_response)
+    gap = forward - reverse
+    q_low = np.max(gap[u <= 0.0]) / math.sqrt(2.0)
+    q_high = np.max(-gap[u >= 0.0]) / math.sqrt(2.0)
     return float(q_low), float(q_high)
 
 

@@ -84,6 +84,7 @@ extraction). The run that made each figure is named in the last column
 | model_agreement | at most 15 % | 0.03 % (9.4 % at ss, not judged there) | tt | model-20261225 |
 | model_code (stretch) | none | 3 at tt, ff and sf, 4 at ss and fs | all five | model-20261225 |
 | read_energy_pattern (own, extracted) | at most 6 pJ | 8.10 pJ for all ones, missed | tt, TRIM 3 | energy_pattern-20261225 |
+| input_setup, input_hold (own) | at most 1.5 ns, 0.5 ns | -0.022 ns, 0.104 ns | ss | block_budgets-20261225 |
 | timer_least_step (own) | at least 9.2 ps | 24.4 ps | tt | block_budgets-20261225 |
 | trim_search_agrees (own) | controller equals the search rule | not run yet on the dice of sign-off | all five, 2 dice each | none yet |
 
@@ -160,7 +161,7 @@ listed in signoff/pending, and .ci/run prints its own CPU time at the end.
 | cell_write | deck | ss, 30 samples | 2.6 s | 10 s | block_budgets-20261225 |
 | array_leakage | deck, transient (cell unchanged) | ff at 85 C | 5 s | 1 min | signoff-klu-20261225 |
 | block budgets (precharge_restore, write_edge, sense_q) | decks | 5 corners or ss | 2 to 2.3 s | none | block_budgets-20261225 |
-| input_setup | deck, bisection | ss | 3 min | none | block_budgets-20261225 |
+| input_setup | deck, setup and hold bisections | ss | 4.3 min | none | block_budgets-20261225 |
 | timer_delay, decoder_delay | decks, timer at all eight codes | tt | 14 s, 9 s | none | block_budgets-20261225 |
 | model | command, read path at 8 codes and 4 conditions, 16 offset draws, .noise | 5 corners | 6.7 to 8.4 min | about 8 min | model-20261225 |
 | macro_energy | deck, ten reads of preset words | tt | 1.9 min | none | energy_pattern-20261225 |
