@@ -25,11 +25,9 @@ The model's split at its predicted code is compared with the split that
 the same read-path run gives at that code at the corner's own supply.
 """
 
-import os
 import pathlib
 import re
 import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -38,11 +36,11 @@ ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import error_model  # noqa: E402
+from command_bench import BenchError, environment, simulate  # noqa: E402
 
 SUPPLIES = (1.62, 1.80, 1.98)
 CODES = error_model.CODES
 COLUMNS = error_model.COLUMNS
-NGSPICE_SECONDS = 1800
 
 # Mismatch seeds of the offset draws, apart from signoff's own samples
 OFFSET_DRAW_SEEDS = tuple(range(7001, 7017))
@@ -54,32 +52,6 @@ STOP_NS = 4.4
 # Integration window of the sense amplifier, for the noise bandwidth
 INTEGRATION_PS = 100.0
 NOISE_SPOT_HZ = 1e8
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def simulate(name, text, workdir):
-    deck = workdir / f"{name}.sp"
-    deck.write_text(text)
-    log = workdir / f"{name}.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=workdir,
-                                timeout=NGSPICE_SECONDS, capture_output=True, text=True)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {NGSPICE_SECONDS} s") from None
-    output = log.read_text(errors="replace") if log.exists() else ""
-    if result.returncode != 0 or re.search(r"(?m)^Error|simulation\(s\) aborted|Timestep too small", output):
-        raise BenchError(f"{name}: ngspice failed, see {log}")
-    return output
 
 
 def read_wrdata(path, scale="time"):

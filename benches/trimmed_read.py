@@ -24,7 +24,6 @@ words are preset by .ic, so no write comes before a probe read. Noise is
 not simulated in either run.
 """
 
-import os
 import resource
 import pathlib
 import re
@@ -37,22 +36,11 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import macro_check  # noqa: E402
 import macro_deck  # noqa: E402
 import pattern  # noqa: E402
+from command_bench import BenchError, environment, simulate  # noqa: E402
 
 CODES = 8
-NGSPICE_SECONDS = 1800
 REPLAY_SOURCES = ("rtl/segmora_bist.sv", "tests/bist/segmora_model.sv", "tests/bist/segmora_bist_replay_tb.sv")
 REPLAY_FIGURES = ("trim", "reject", "done")
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def header_at(source, vdd, temp, target):
@@ -75,21 +63,6 @@ def probe_sequence():
             for code in range(CODES) for word in (0, 1)]
 
 
-def simulate(name, text, workdir):
-    deck = workdir / f"{name}.sp"
-    deck.write_text(text)
-    log = workdir / f"{name}.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=workdir,
-                                timeout=NGSPICE_SECONDS, capture_output=True, text=True)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {NGSPICE_SECONDS} s") from None
-    output = log.read_text(errors="replace") if log.exists() else ""
-    if result.returncode != 0 or re.search(r"(?m)^Error|simulation\(s\) aborted|Timestep too small", output):
-        raise BenchError(f"{name}: ngspice failed, see {log}")
-    return workdir / f"{name}.dat"
-
-
 def includes(workdir):
     """The signoff netlist, then the block files that it does not hold.
 
@@ -108,7 +81,8 @@ def probe(header, workdir, vdd):
     text = macro_deck.deck("probe: words 0 and 1 read at every code, TRIM stepped between cycles", sequence, 0,
                            macro_deck.macro_saves(False), "probe.dat", preset=preset, header=[header],
                            includes=includes(workdir), drawn=True)
-    data = macro_check.read_wrdata(str(simulate("probe", text, workdir)))
+    simulate("probe", text, workdir)
+    data = macro_check.read_wrdata(str(workdir / "probe.dat"))
     table = []
     for code in range(CODES):
         cycles = [cycle for cycle, access in enumerate(sequence) if access.trim == code]
@@ -213,7 +187,8 @@ def main():
     saves += [f"v(xdut.bl{b})" for b in range(pattern.BITS)] + [f"v(xdut.blb{b})" for b in range(pattern.BITS)]
     text = macro_deck.deck(f"trimmed_read: pattern at the corner, TRIM {chosen}", sequence, chosen, saves,
                            "final.dat", header=[corner_header], includes=includes(workdir))
-    data = macro_check.read_wrdata(str(simulate("final", text, workdir)))
+    simulate("final", text, workdir)
+    data = macro_check.read_wrdata(str(workdir / "final.dat"))
     figures = macro_check.score(data, sequence, vdd)
     split = macro_check.split_at_sense(data, sequence, vdd)
     print(f"correct_bits = {figures['bits']}")

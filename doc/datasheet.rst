@@ -500,6 +500,45 @@ failure probability per code is plotted below.
    1.62, 1.80 and 1.98 V and each corner's temperature. Values below
    1e-12 are drawn at 1e-12. Run: runs/model-20261225.txt.
 
+5.5 Predicted and chosen codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's predicted code is given in the table below beside the code
+that the self-test controller chose for the two dice of sign-off at each
+corner, from one run of both benches (runs/trim_model_codes-20261225.txt).
+The controller's choice is its RTL's, replayed on each die's probe table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model's predicted code
+     - Controller's code, die 1
+     - Controller's code, die 2
+   * - tt
+     - 3
+     - 3
+     - 3
+   * - ss
+     - 4
+     - 4
+     - 3
+   * - ff
+     - 3
+     - 2
+     - 3
+   * - sf
+     - 3
+     - 3
+     - 2
+   * - fs
+     - 4
+     - 3
+     - 3
+
+The model's code is never below the controller's, and it is one step above
+on five of the ten dice.
+
 6. Characteristics
 ------------------
 

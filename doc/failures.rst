@@ -233,3 +233,29 @@ what was changed. Run records are in ``runs/``.
    builds up after its tail starts to conduct. The miss is listed, and
    these dice are outside the samples of sign-off
    (``runs/trim_sweep-20261225.txt``).
+
+5. Error model
+--------------
+
+5.1 Offset draws without mismatch
+   The first model run set ``.param MC_MM_SWITCH=1`` and its own seed
+   after the corner's header, and every draw gave the same offset
+   (-0.098 mV, the bisection's grid next to zero). The switch is read while
+   the model files are included, so a later line comes too late. The model
+   now writes each draw's header with the switch and seed replaced in
+   place, and fails when more than half of its draws are equal
+   (``runs/model-20261225.txt``).
+
+5.2 Noise from a latch with no integrating state
+   A .noise run of the whole sense amplifier with SE held at half the
+   supply gave 0.58 uV per root hertz at its inputs, about 41 mV over the
+   integration bandwidth, because at that static point the input pair sits
+   in triode under the reset devices and the gain to the latch is 0.006.
+   The estimate now takes the input pair and tail at the start of
+   integration, SE high and the drains held at VDD through inductors,
+   which gives 9 nV per root hertz at tt (``runs/model-20261225.txt``).
+
+5.3 Two offset draws on the same grid point
+   With the check that every draw differs, the model failed at tt on 16
+   draws of which two met at -2.246 mV, because the bisection resolves
+   0.2 mV. The check now asks for more than half of the draws to differ.

@@ -86,7 +86,21 @@ extraction). The run that made each figure is named in the last column
 | read_energy_pattern (own, extracted) | at most 6 pJ | 8.10 pJ for all ones, missed | tt, TRIM 3 | energy_pattern-20261225 |
 | input_setup, input_hold (own) | at most 1.5 ns, 0.5 ns | -0.022 ns, 0.104 ns | ss | block_budgets-20261225 |
 | timer_least_step (own) | at least 9.2 ps | 24.4 ps | tt | block_budgets-20261225 |
-| trim_search_agrees (own) | controller equals the search rule | not run yet on the dice of sign-off | all five, 2 dice each | none yet |
+| trim_search_agrees (own) | controller equals the search rule | 1 on all ten dice | all five, 2 dice each | trim_model_codes-20261225 |
+
+The model's predicted code is given below beside the self-test
+controller's choice for the two dice of sign-off at each corner, from one
+signoff run of both benches (runs/trim_model_codes-20261225.txt). The
+model's code is never below the controller's, and one above it on five of
+the ten dice, because it counts only the split at the tail's onset.
+
+| Corner | Model's predicted code | Controller's code, die 1 | Controller's code, die 2 |
+|---|---|---|---|
+| tt | 3 | 3 | 3 |
+| ss | 4 | 4 | 3 |
+| ff | 3 | 2 | 3 |
+| sf | 3 | 3 | 2 |
+| fs | 4 | 3 | 3 |
 
 The trim sweep (runs/trim_sweep-20261225.txt, 20 dice each at tt, ss and
 ff) chose codes 1 to 4, rejected no die, and read every pattern correctly.
