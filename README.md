@@ -155,11 +155,10 @@ matplotlib for the sweep's and the datasheet's plots). .ci/run installs the Pyth
 The table below gives the CPU time of one run of each bench (user and
 system time of its processes, not wall time), from the run records named.
 The macro decks use the KLU solver (runs/solver-20261225.txt). The whole
-clean-clone CI run took about 242 CPU minutes (46 minutes on 8 cores, six
-sign-off jobs at a time) against a budget of 240 before the model and
-macro_energy were added (runs/signoff-timing-20261225.txt). Those add
-about 42 CPU minutes by estimate from their own runs, so the overrun is
-listed in signoff/pending, and .ci/run prints its own CPU time at the end.
+clean-clone CI run took about 247 CPU minutes (46.5 minutes on 8 cores,
+six sign-off jobs at a time) against a budget of 240
+(runs/signoff-ci-20261225.txt). The overrun is listed in signoff/pending,
+and .ci/run prints its own CPU time at the end.
 
 | Bench | Form | Runs in sign-off | CPU a run | Budget | Record |
 |---|---|---|---|---|---|
