@@ -170,7 +170,8 @@ rises and starts the timer. The row enable (ROWEN) rises through the copy
 of the timer's code-0 path, and the selected word line follows it. In a
 read, SE rises after the coded delay and the sense amplifiers resolve
 while their inputs are isolated. CUT, a twin of the SE driver, rises with
-SE and takes the selected word line down within about 0.1 ns. The output
+SE and takes the selected word line down, at most 85 ps after SE at ss
+(section 6). The output
 latches capture, and Q holds until the next read. In a write, the write
 drivers pull one line of each pair low while the word line is high, and SE
 stays low. On the falling edge, WLEN and ROWEN fall and the precharge
@@ -346,7 +347,8 @@ because the sense amplifier's tail starts to conduct there. It is signed
 toward the stored data. The rows are held back by about one code, so
 codes 0 and 1 leave almost no split there. At the trim condition the split
 grows by 33.7 mV (tt) and 31.1 mV (ss) from code 1 to code 2, to 34.7 mV
-and 30.8 mV, and by over 110 mV at every later step. A die with small
+and 30.8 mV, and by over 110 mV at every later step
+(runs/signoff-timing-20261225.txt). A die with small
 offsets can still pass at code 0, because the sense amplifier goes on
 integrating the split after its tail starts to conduct.
 
@@ -691,7 +693,7 @@ leave almost no split at the tail's onset, so the first trim step is under
 split was 5.4 to 43.1 mV in the sweep of section 5.3. A die that passes at
 code 0 chooses code 1, with a split near zero at the tail's onset. The
 sense amplifier resolves 50 mV in 0.81 ns at ss against its 0.3 ns block
-budget. The error model takes the split at the tail's onset only, so it
+budget (runs/block_budgets-20261225.txt). The error model takes the split at the tail's onset only, so it
 predicts a code about one step above the median die's. Noise is an
 estimate from .noise, and no transient run simulates it. signoff/pending
 lists each open item with its reason.

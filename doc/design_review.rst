@@ -37,7 +37,7 @@ The first eight findings came from the review of the plan.
        the least step at ss is the step from code 0 to code 1 (0.3 mV), and
        the least trimmed split is 10.8 mV, 1.50 sigma of the 7.25 mV worst
        offset sigma (``runs/signoff-timing-20261225.txt``). Both goals are
-       missed (listed). The 20-die sweep at tt and ss is recorded in
+       missed (listed). The 20-die sweep at tt, ss and ff is recorded in
        ``runs/trim_sweep-20261225.txt``.
    * - 2
      - Address reaching the row gates after WLEN at ss makes a read of word
@@ -72,10 +72,11 @@ The first eight findings came from the review of the plan.
        run. Decks set a maximum step and save only what their figures need,
        and the macro decks use the KLU solver.
      - The CPU of each bench is recorded in the README, and .ci/run prints
-       its own: about 242 CPU minutes against 240 (listed). macro_typical
-       takes about 8 minutes (8 budgeted), and a trimmed die 12 to 16
-       minutes, 21 to 23 at ff (20 budgeted, over at ff, listed)
-       (``runs/signoff-timing-20261225.txt``).
+       its own: about 247 CPU minutes against 240 (listed,
+       ``runs/signoff-ci-20261225.txt``). macro_typical takes 7.9 minutes
+       (8 budgeted) and a trimmed die 10.1 to 18.5 minutes (20 budgeted);
+       trim_step and the model are over their budgets (listed,
+       ``runs/bench_cpu-20261225.txt``).
    * - 6
      - A read at the boundary of two passes gives no Q edge, so a read that
        never fired SE scores correct.
@@ -144,7 +145,7 @@ numbered S1 to S3 to keep them apart from the review's own numbers.
        (a 10 MHz clock) over three writes and three reads, and its rows
        long_clock_bits, sense_once_long_clock, sense_every_read_long_clock
        and no_sense_in_long_writes give 48 correct bits, one SE pulse a read
-       and none in writes (``runs/macro_long_clock-20261225.txt``).
+       and none in writes (``runs/signoff-ci-20261225.txt``).
 
 
 3. Findings of the circuit review
@@ -172,8 +173,8 @@ from the sign-off run recorded in ``runs/signoff-timing-20261225.txt``.
        edge through ctrl, decoder and timer.
      - Row bias_settled (VBN short of its final value at the DWL edge, at
        most 1%, tt and ss). Row sense_delay_history of macro_trim: SE delay
-       after a write, a read and idle cycles within 0.78 ps at tt
-       (``runs/macro_checks-20261225.txt``).
+       after a write, a read and idle cycles within 0.09 ps at tt
+       (``runs/signoff-ci-20261225.txt``).
    * - 10
      - SE reached the selected row through eight gates (0.65 ns at ss), and
        the input pair's kickback pulled the high bit line down by about
@@ -255,9 +256,9 @@ below say what was built against each finding.
      - serious
      - The one-run probe (about 16 reads a die), the layout fault aimed at
        LVS, and the CPU of each die printed.
-     - .ci/run prints its CPU time: about 242 CPU minutes against 240
-       (``runs/signoff-timing-20261225.txt``, listed). The ff dice take 21
-       to 23 minutes each.
+     - .ci/run prints its CPU time: about 247 CPU minutes against 240
+       (``runs/signoff-ci-20261225.txt``, listed). The ff dice take 17.6
+       to 18.5 minutes each.
    * - 15
      - A pull-down on every row driver costs about 170 fF of switching gate.
      - serious
@@ -273,7 +274,7 @@ below say what was built against each finding.
      - Rows one_row_per_cycle, no_precharge_on_open_row (macro_typical) and
        one_row_per_long_cycle, no_precharge_on_open_row_long_clock
        (macro_long_clock), all met at tt
-       (``runs/macro_checks-20261225.txt``).
+       (``runs/signoff-ci-20261225.txt``).
    * - 17
      - Lesser findings: the split at code 6, the step on every process, the
        rows' delay in the access budget, and the controller's timing

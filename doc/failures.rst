@@ -248,9 +248,11 @@ what was changed. Run records are in ``runs/``.
 
 5.2 Noise from a latch with no integrating state
    A .noise run of the whole sense amplifier with SE held at half the
-   supply gave 0.58 uV per root hertz at its inputs, about 41 mV over the
-   integration bandwidth, because at that static point the input pair sits
-   in triode under the reset devices and the gain to the latch is 0.006.
+   supply, taken at the input pair's drains, gave 0.58 uV per root hertz at
+   its inputs, about 41 mV over the integration bandwidth (2.5 uV per root
+   hertz taken at the latch). At that static point the input pair sits in
+   triode under the reset devices, and the gain from the inputs to its
+   drains is 0.006.
    The estimate now takes the input pair and tail at the start of
    integration, SE high and the drains held at VDD through inductors,
    which gives 9 nV per root hertz at tt (``runs/model-20261225.txt``).

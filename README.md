@@ -70,7 +70,7 @@ extraction). The run that made each figure is named in the last column
 | sense_offset_extracted | at most 12 mV | see sram_column.toml below | all five, 30 samples | signoff-timing-20261225 |
 | read_snm | mean - 3 sigma at least 60 mV | 127.2 mV (sf) | all five, 40 samples | signoff-timing-20261225 |
 | write_time | at most 1 ns | 0.311 ns | ss, 30 samples | signoff-timing-20261225 |
-| trim_step | at least 3 sigma (goal) | 0.3 mV (code 0 to 1), goal missed | ss | signoff-timing-20261225 |
+| trim_step | deck, 8 codes at 4 conditions | tt, ss | 6.3 min at tt | 1 min, over | bench_cpu-20261225 |
 | read_energy (extracted) | at most 6 pJ | 7.81 pJ, missed | tt | signoff-timing-20261225 |
 | array_leakage (stretch) | at most 250 nA | 23.7 nA | ff, 85 C | signoff-timing-20261225 |
 | trim_code (extracted) | none | 2 to 4; 3 at tt | all five, 2 dice each | signoff-timing-20261225 |
@@ -162,28 +162,30 @@ and .ci/run prints its own CPU time at the end.
 
 | Bench | Form | Runs in sign-off | CPU a run | Budget | Record |
 |---|---|---|---|---|---|
-| macro_typical | deck, TRIM 3 | tt | 8.2 min | 8 min | macro_checks-20261225 |
-| macro_address | deck, TRIM 3 | tt | 3.5 min on the previous circuit, not measured again | none | signoff-klu-20261225 |
-| macro_long_clock | deck, TRIM 3, 100 ns cycle | tt | 1.5 min | none | macro_checks-20261225 |
-| macro_trim | deck, history and TRIM steps | tt | 3.2 min | none | macro_checks-20261225 |
-| macro_reread | deck, one word read twice | fs | 0.5 min | none | macro_checks-20261225 |
-| trimmed_read | command, probe and pattern | 5 corners, 2 samples | 12 to 16 min, 21 to 23 min at ff | 20 min, over at ff | signoff-timing-20261225 |
-| trim_step | deck, 8 codes at 4 conditions | tt, ss | about 9 min | 1 min, over | signoff-timing-20261225 |
-| sense_offset | deck, bisection, extracted column | 5 corners, 30 samples | 5 to 6 s on the previous circuit, not measured again | 10 s | signoff-klu-20261225 |
+| macro_typical | deck, TRIM 3 | tt | 7.9 min | 8 min | bench_cpu-20261225 |
+| macro_address | deck, TRIM 3 | tt | 3.9 min | 4 min | bench_cpu-20261225 |
+| macro_long_clock | deck, TRIM 3, 100 ns cycle | tt | 1.7 min | 4 min | bench_cpu-20261225 |
+| macro_trim | deck, history and TRIM steps | tt | 3.5 min | none | bench_cpu-20261225 |
+| macro_reread | deck, one word read twice | fs | 0.6 min | none | bench_cpu-20261225 |
+| trimmed_read | command, probe, controller replay and pattern | 5 corners, 2 samples | 10.1 to 18.5 min, ff the longest | 20 min | signoff-ci-20261225 |
+| trim_step | deck, 8 codes at 4 conditions | tt, ss | 6.3 min at tt | 1 min, over | bench_cpu-20261225 |
+| sense_offset | deck, bisection, extracted column | 5 corners, 30 samples | 6.7 s at tt | 10 s | bench_cpu-20261225 |
 | cell_snm | deck and post script (cell unchanged) | 5 corners, 40 samples | 0.7 s | 5 s | signoff-klu-20261225 |
 | cell_write | deck | ss, 30 samples | 2.6 s | 10 s | block_budgets-20261225 |
 | array_leakage | deck, transient (cell unchanged) | ff at 85 C | 5 s | 1 min | signoff-klu-20261225 |
 | block budgets (precharge_restore, write_edge, sense_q) | decks | 5 corners or ss | 2 to 2.3 s | none | block_budgets-20261225 |
 | input_setup | deck, setup and hold bisections | ss | 4.3 min | none | block_budgets-20261225 |
 | timer_delay, decoder_delay | decks, timer at all eight codes | tt | 14 s, 9 s | none | block_budgets-20261225 |
-| model | command, read path at 8 codes and 4 conditions, 16 offset draws, .noise | 5 corners | 6.7 to 8.4 min | about 8 min | model-20261225 |
+| model | command, read path at 8 codes and 4 conditions, 16 offset draws, .noise | 5 corners | 7.3 to 8.9 min in CI, 6.7 to 8.4 min alone | 8 min, over at ss, ff, sf and fs | signoff-ci-20261225, model-20261225 |
 | macro_energy | deck, ten reads of preset words | tt | 1.9 min | none | energy_pattern-20261225 |
 | bist_sim, bist_flow | commands | no corners | under 1 min, 2.8 min | 10 min | bist-20261225 |
-| column_offset (sram_column.toml) | deck, extracted column | 5 corners, 30 samples | about 7 s by estimate (150 runs in 187 s of wall time on six cores, not measured per run) | 10 s | signoff-timing-20261225 |
+| column_offset (sram_column.toml) | deck, extracted column | 5 corners, 30 samples | 6.9 s at tt | 10 s | bench_cpu-20261225 |
 
-The trimmed_read and trim_step times are over the plan's budgets. trim_step
-reruns the whole macro for eight codes at four conditions (its corner, the
-trim condition and the two ends), about 15 s a run.
+The trim_step and model times are over the plan's budgets, which is listed
+in signoff/pending. trim_step reruns the whole macro for eight codes at
+four conditions (its corner, the trim condition and the two ends), about
+12 s a run. The model's read path runs 24 transients at tt and 32 at the
+other corners, where the trim condition is a fourth set of eight codes.
 
 ## 5. Repository
 
