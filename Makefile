@@ -32,10 +32,16 @@ build/cells/%.spice: cells/%.sch
 # Typed-out netlists and decks (regular arrays, from their scripts)
 # ----------------------------------------------------------------------------
 
-netlists:
+# The schematic column's wire loads and the column-load deck follow the drawn
+# column, so both are typed out from its C-only extraction.
+EXTRACTION := build/extracted/sram_column.spice
+
+netlists: layout
+	signoff extract $(CONFIG) sram_column
 	$(PYTHON) spice/gen_netlists.py
 	$(PYTHON) benches/gen_macro_decks.py
 	$(PYTHON) benches/gen_trim_step.py
+	$(PYTHON) benches/gen_column_load.py
 
 # ----------------------------------------------------------------------------
 # Main job and tests
@@ -45,6 +51,7 @@ main: netlists cells
 	signoff sim $(CONFIG) macro_typical --corner tt
 
 test: cells
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists cells

@@ -24,7 +24,8 @@ xbwen wen_s vss vss vdd_b vdd_b wen sky130_fd_sc_hd__buf_2
 xbpcb pcb_s vss vss vdd_b vdd_b pcb sky130_fd_sc_hd__buf_8
 
 * ----------------------------------------------------------------------------
-* PCB load: the other 15 columns' precharge gates and the macro's wire
+* PCB load: the other 15 columns' precharge and drawn wire, and the line's
+* run outside the array
 * ----------------------------------------------------------------------------
 
 xpre0  vdd vdd pcb vdd precharge
@@ -42,7 +43,8 @@ xpre11 vdd vdd pcb vdd precharge
 xpre12 vdd vdd pcb vdd precharge
 xpre13 vdd vdd pcb vdd precharge
 xpre14 vdd vdd pcb vdd precharge
-cwire_pcb pcb vss 20f
+cwire_pcb pcb vss {15 * wire_pcb * 1e-15}
+cout_pcb  pcb vss 5f
 
 * ----------------------------------------------------------------------------
 * Column under test, every word line and SE low, DIN low pulls BL

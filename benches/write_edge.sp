@@ -27,43 +27,31 @@ xbwlen wlen_s vss vss vdd_b vdd_b wlen sky130_fd_sc_hd__buf_2
 xbdin  din_s  vss vss vdd_b vdd_b din  sky130_fd_sc_hd__buf_2
 
 * WEN gate as in the control block, write latched
-xwen wlen vdd vss vss vdd vdd wen sky130_fd_sc_hd__and2_4
+xwen    wlen vdd vss vss vdd vdd weni sky130_fd_sc_hd__and2_4
+xwenbuf weni vss vss vdd vdd wen      sky130_fd_sc_hd__buf_8
 
 * ----------------------------------------------------------------------------
-* WEN load: two 1.5 um gates in each of the other 15 write drivers
+* WEN load: the other 15 columns' write drivers and drawn wire, and the
+* line's run outside the array
 * ----------------------------------------------------------------------------
 
-xwload0  vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload1  vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload2  vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload3  vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload4  vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload5  vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload6  vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload7  vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload8  vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload9  vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload10 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload11 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload12 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload13 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload14 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload15 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload16 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload17 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload18 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload19 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload20 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload21 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload22 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload23 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload24 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload25 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload26 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload27 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload28 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-xwload29 vss wen vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
-cwire_wen wen vss 20f
+xwd0  vdd vdd wen din vdd vss write_driver
+xwd1  vdd vdd wen din vdd vss write_driver
+xwd2  vdd vdd wen din vdd vss write_driver
+xwd3  vdd vdd wen din vdd vss write_driver
+xwd4  vdd vdd wen din vdd vss write_driver
+xwd5  vdd vdd wen din vdd vss write_driver
+xwd6  vdd vdd wen din vdd vss write_driver
+xwd7  vdd vdd wen din vdd vss write_driver
+xwd8  vdd vdd wen din vdd vss write_driver
+xwd9  vdd vdd wen din vdd vss write_driver
+xwd10 vdd vdd wen din vdd vss write_driver
+xwd11 vdd vdd wen din vdd vss write_driver
+xwd12 vdd vdd wen din vdd vss write_driver
+xwd13 vdd vdd wen din vdd vss write_driver
+xwd14 vdd vdd wen din vdd vss write_driver
+cwire_wen wen vss {15 * wire_wen * 1e-15}
+cout_wen  wen vss 5f
 
 * ----------------------------------------------------------------------------
 * Column under test, every word line low as when WEN rises

@@ -22,24 +22,24 @@ C {lab_pin.sym} -20 -60 0 0 {name=l5 lab=DIN}
 C {lab_pin.sym} 20 -90 0 0 {name=l6 lab=DINB}
 C {lab_pin.sym} 20 -60 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -30 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=MNWL L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=MNWL L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {WEN next to the bit line keeps the data node off it} 240 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 60 0 0 {name=l9 lab=WEN}
 C {lab_pin.sym} 220 30 0 0 {name=l10 lab=BL}
 C {lab_pin.sym} 220 60 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 220 90 0 0 {name=l12 lab=nl}
-C {sky130_fd_pr/nfet_01v8.sym} 200 160 0 0 {name=MNDL L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 160 0 0 {name=MNDL L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 160 0 0 {name=l13 lab=DINB}
 C {lab_pin.sym} 220 130 0 0 {name=l14 lab=nl}
 C {lab_pin.sym} 220 160 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 220 190 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=MNWR L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=MNWR L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 60 0 0 {name=l17 lab=WEN}
 C {lab_pin.sym} 420 30 0 0 {name=l18 lab=BLB}
 C {lab_pin.sym} 420 60 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 420 90 0 0 {name=l20 lab=nr}
-C {sky130_fd_pr/nfet_01v8.sym} 400 160 0 0 {name=MNDR L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {stack pulls 21 fF below 10% in 0.16 ns at ss} 440 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 160 0 0 {name=MNDR L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {stacks twice the first width for the drawn bit line} 440 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 160 0 0 {name=l21 lab=DIN}
 C {lab_pin.sym} 420 130 0 0 {name=l22 lab=nr}
 C {lab_pin.sym} 420 160 0 0 {name=l23 lab=VSS}

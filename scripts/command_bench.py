@@ -6,8 +6,6 @@ import os
 import re
 import subprocess
 
-NGSPICE_SECONDS = 1800
-
 
 class BenchError(Exception):
     pass
@@ -20,16 +18,20 @@ def environment(name):
     return value
 
 
-def simulate(name, text, workdir, seconds=NGSPICE_SECONDS):
-    """Writes NAME.sp in workdir, runs it in batch and returns its log."""
+def simulate(name, text, workdir):
+    """Writes NAME.sp in workdir, runs it in batch and returns its log.
+
+    No time-out of its own: the bench's minutes limit in the sign-off
+    configuration ends a run that hangs.
+    """
     deck = workdir / f"{name}.sp"
     deck.write_text(text)
     log = workdir / f"{name}.log"
     try:
         result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=workdir,
-                                timeout=seconds, capture_output=True, text=True)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {seconds} s") from None
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise BenchError(f"{name}: ngspice not found") from None
     output = log.read_text(errors="replace") if log.exists() else ""
     if result.returncode != 0 or re.search(r"(?m)^Error|simulation\(s\) aborted|Timestep too small", output):
         raise BenchError(f"{name}: ngspice failed, see {log}")

@@ -62,8 +62,10 @@ xld15   D15 HOLD VSS VSS VDD VDD DIN15 sky130_fd_sc_hd__dlxtn_1
 * and3_4: five predecode nand3 inputs and the enables below
 xwlen   CLK CEL PCB VSS VSS VDD VDD WLEN sky130_fd_sc_hd__and3_4
 
-* and2_4: 16 write-driver enables
-xwen    WLEN WEL VSS VSS VDD VDD WEN    sky130_fd_sc_hd__and2_4
+* and2_4 into buf_8: 32 write-stack gates of the sixteen columns and the
+* drawn WEN wire, about 0.25 pF. WEN switches in writes only.
+xwen    WLEN WEL VSS VSS VDD VDD WENI   sky130_fd_sc_hd__and2_4
+xwenbuf WENI VSS VSS VDD VDD WEN        sky130_fd_sc_hd__buf_8
 
 * The timer enable follows PCB, not WLEN, so SE falls only after the
 * precharge has started. The sense inputs, isolated while SE is high, then

@@ -2,25 +2,36 @@
 # ----------------------------------------------------------------------------
 # gen_netlists.py: types out the regular row decoder and macro netlists
 # ----------------------------------------------------------------------------
-"""Writes spice/row_decoder.spice and spice/segmora.spice.
+"""Writes spice/row_decoder.spice, spice/segmora.spice and
+spice/sram_column_sch.spice.
 
-Both are regular arrays of the hand-written leaves and blocks, so they are
-typed out here rather than by hand. Run `make netlists` after a change.
+All three are regular arrays of the hand-written leaves and blocks, so they
+are typed out here rather than by hand. The schematic column's wire loads
+come from the drawn column's C-only extraction, so run `make netlists`
+after a change of the layout too.
 """
 
 import pathlib
 import sys
 
+import column_loads
+
 ROWS = 16
 BITS = 16
 
-# Estimated wire loads, fF (no layout yet)
-WORD_LINE_WIRE_FF = 8
-SE_WIRE_FF = 20
-PCB_WIRE_FF = 20
-DWL_WIRE_FF = 8
-
 HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+EXTRACTION = ROOT / "build" / "extracted" / "sram_column.spice"
+CELL_DIR = ROOT / "build" / "cells"
+
+# Estimated wire outside the array, fF: the lines from ctrl and the timer
+# to the first column, CUT to the predecoders, and ROWEN along the sixteen
+# row gates. Inside the array every line is the columns' own extraction.
+OUTSIDE_WIRE_FF = {"SE": 5, "PCB": 5, "WEN": 5, "CUT": 5, "ROWEN": 10}
+
+# The dummy row crosses the array as a word line does, plus its run to the
+# timer.
+DWL_OUTSIDE_FF = 5
 
 
 def banner(name, text):
@@ -40,7 +51,7 @@ def continued(words, per_line=8):
     return "\n".join(lines)
 
 
-def row_decoder():
+def row_decoder(loads):
     word_lines = [f"WL{row}" for row in range(ROWS)]
     ports = ["A0", "A1", "A2", "A3", "WLEN", "CUT", "ROWEN"] + word_lines + ["DWL", "DPB", "VDD", "VSS"]
     out = [banner("row_decoder.spice", "2:4 predecode, row gates and word-line drivers")]
@@ -88,7 +99,11 @@ def row_decoder():
     # lines drifted with the history and moved SE by several picoseconds.
     for column in range(BITS):
         out.append(f"xdummy{column} VDD VSS DWL VDD VSS bitcell\n")
-    out.append(f"* estimated wire capacitance\ncdwl DWL VSS {DWL_WIRE_FF}f\n")
+    dwl = BITS * column_loads.word_line_share(loads) + DWL_OUTSIDE_FF
+    out.append(f"* sixteen word-line shares of the drawn column and the run to the timer\n"
+               f"cdwl DWL VSS {dwl:.2f}f\n")
+    out.append(f"ccut CUT VSS {OUTSIDE_WIRE_FF['CUT']}f\n")
+    out.append(f"crowen ROWEN VSS {OUTSIDE_WIRE_FF['ROWEN']}f\n")
     out.append("\n.ends row_decoder\n")
     return "".join(out)
 
@@ -125,19 +140,56 @@ def segmora():
         out.append(f"xcol{bit}\n" + continued(pins) + "\n")
         out.append(f"xdout{bit} SAQ{bit} SAQB{bit} Q{bit} VDD VSS dout_latch\n")
 
-    out.append(section("Estimated wire capacitance"))
-    for row in range(ROWS):
-        out.append(f"cwl{row} WL{row} VSS {WORD_LINE_WIRE_FF}f\n")
-    out.append(f"cse SE VSS {SE_WIRE_FF}f\n")
-    out.append(f"cpcb PCB VSS {PCB_WIRE_FF}f\n")
+    out.append(section("Estimated wire outside the array"))
+    for net in ("SE", "PCB", "WEN"):
+        out.append(f"cout{net.lower()} {net} VSS {OUTSIDE_WIRE_FF[net]}f\n")
     out.append("\n.ends segmora\n")
+    return "".join(out)
+
+
+def sram_column_sch(loads):
+    """The leaves of sram_column, instantiated directly, with the drawn wire.
+
+    Each net carries the wire capacitance of the drawn column's extraction,
+    coupling to other nets included, so the sixteen columns add up to the
+    lines that cross the array.
+    """
+    ports = (["BL", "BLB"] + [f"WL{row}" for row in range(ROWS)]
+             + ["PCB", "WEN", "DIN", "SE", "SAQ", "SAQB", "VDD", "VSS"])
+    out = [banner("sram_column_sch.spice", "schematic column with the drawn column's wire")]
+    out.append("*\n* The leaves are instantiated here rather than through sram_column, because\n"
+               "* once sram_column is drawn every instance of it simulates its extraction,\n"
+               "* and the wire loads below would then be counted twice.\n\n")
+    shares = dict(loads)
+    out.append("* Wire of one drawn column on the lines that cross the array, fF, for\n"
+               "* benches that load a line with other columns' leaves\n")
+    out.append(".param " + " ".join(f"wire_{net.lower()}={shares[net]:.2f}" for net in ("SE", "PCB", "WEN", "WL0"))
+               + "\n\n")
+    out.append(".subckt sram_column_sch\n" + continued(ports) + "\n")
+    out.append("\n* cells, xcell0 next to the periphery\n")
+    for row in range(ROWS):
+        out.append(f"xcell{row} BL BLB WL{row} VDD VSS bitcell\n")
+    out.append("\n* periphery\n")
+    out.append("xpre BL BLB PCB VDD precharge\n")
+    out.append("xwrite BL BLB WEN DIN VDD VSS write_driver\n")
+    out.append("xsense BL BLB SE SAQ SAQB VDD VSS sense_amp\n")
+    out.append(section("Wire of the drawn column, from its C-only extraction"))
+    for net, value in loads:
+        name = "cw_" + net.replace(".", "_")
+        out.append(f"{name} {net} VSS {value:.2f}f\n")
+    out.append("\n.ends sram_column_sch\n")
     return "".join(out)
 
 
 def main():
     target = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else HERE
-    (target / "row_decoder.spice").write_text(row_decoder())
+    try:
+        loads = column_loads.schematic_loads(EXTRACTION, HERE / "sram_column.spice", CELL_DIR)
+    except column_loads.LoadError as error:
+        sys.exit(f"gen_netlists: {error}")
+    (target / "row_decoder.spice").write_text(row_decoder(loads))
     (target / "segmora.spice").write_text(segmora())
+    (target / "sram_column_sch.spice").write_text(sram_column_sch(loads))
 
 
 if __name__ == "__main__":
