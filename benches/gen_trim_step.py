@@ -12,6 +12,14 @@ sys.path.insert(0, str(HERE.parent / "scripts"))
 import macro_deck  # noqa: E402
 import pattern  # noqa: E402
 
+# Column 15, the drawn one at the far end of the word lines, is probed.
+PROBE = pattern.BITS - 1
+
+# The median die's largest offset among 16 sense amplifiers is about 2 sigma
+# of the offset, designed at 8 mV, so its first passing code is the first
+# with this split at the trim condition, and it is trimmed one code above.
+FIRST_PASS_MV = 16
+
 # Conditions: the corner's own supply and temperature first, while the deck
 # still holds them, then the trim condition, then the two ends that a
 # trimmed code must serve, which print their change against it.
@@ -41,24 +49,32 @@ def header():
         lines.append(f"v{name} {name}_s 0 {level}")
         lines.append(f"xb{name} {name}_s 0 0 vdd_b vdd_b {name} sky130_fd_sc_hd__buf_2")
     lines += macro_deck.instance_lines()
+    lines += [""] + macro_deck.tail_replica_lines()
 
     # Word 0 reads 0 on every column, and every other cell holds 1 so that
-    # its access leakage works against the read. Column 0 is probed, so
-    # the drawn column 15 is left at its power-up state.
+    # its access leakage works against the read. The drawn column 15 is
+    # preset through its extraction's flat names, so this deck fails with
+    # --schematic.
     preset = {0: 0}
     preset.update({w: pattern.MASK for w in range(1, pattern.WORDS)})
-    lines += ["", "* array preset"] + macro_deck.preset_lines(preset)
+    lines += ["", "* array preset"] + macro_deck.preset_lines(preset, range(pattern.BITS), drawn=True)
     return lines
 
 
 def measure(condition):
     """One read at the current code; prints and stores its figures."""
-    lines = ["  let half = v(vdd_m)[0]/2", "  let onset = v(vdd_m)[0]/4"]
-    edges = [("t_dpb", "xdut.dpb", "half"), ("t_dwl", "xdut.dwl", "half"), ("t_se", "xdut.se", "half"),
-             ("t_tail", "xdut.se", "onset")]
+    bl, blb = f"xdut.bl{PROBE}", f"xdut.blb{PROBE}"
+    lines = ["  let half = v(vdd_m)[0]/2"]
+    edges = [("t_dpb", "xdut.dpb", "half"), ("t_dwl", "xdut.dwl", "half"), ("t_se", "xdut.se", "half")]
     for name, node, level in edges:
         lines += [f"  let {name} = -1", f"  meas tran {name} when v({node})=$&{level} rise=1 {AFTER}"]
-    lines += ["  if t_dpb < 0 or t_dwl < 0 or t_se < 0 or t_tail < 0",
+
+    # The decision instant: the replica tail reaches 1% of its full current
+    lines += ["  let i_full = -1", "  let t_tail = -1",
+              f"  meas tran i_full max i(vonset) from=2n to={STOP_NS}n",
+              "  let i_onset = i_full * 0.01",
+              f"  meas tran t_tail when i(vonset)=$&i_onset rise=1 {AFTER}"]
+    lines += ["  if t_dpb < 0 or t_dwl < 0 or t_se < 0 or t_tail < 0 or i_full <= 0",
               f"    echo \"error: an edge is missing at code $&code, {condition} condition\"",
               "    quit 1", "  end"]
 
@@ -80,16 +96,17 @@ def measure(condition):
     # kick is the high bit line's largest move, either way, from its level
     # at the DWL edge, before the row opens.
     lines += ["  let v_bl = -9", "  let v_blb = -9", "  let v_ref = -9", "  let v_top = -9", "  let v_low = -9",
-              "  meas tran v_bl find v(xdut.bl0) at=$&t_tail",
-              "  meas tran v_blb find v(xdut.blb0) at=$&t_tail",
-              "  meas tran v_ref find v(xdut.blb0) at=$&t_dwl",
-              f"  meas tran v_top max v(xdut.blb0) from=$&t_dwl to={STOP_NS}n",
-              f"  meas tran v_low min v(xdut.blb0) from=$&t_dwl to={STOP_NS}n",
+              f"  meas tran v_bl find v({bl}) at=$&t_tail",
+              f"  meas tran v_blb find v({blb}) at=$&t_tail",
+              f"  meas tran v_ref find v({blb}) at=$&t_dwl",
+              f"  meas tran v_top max v({blb}) from=$&t_dwl to={STOP_NS}n",
+              f"  meas tran v_low min v({blb}) from=$&t_dwl to={STOP_NS}n",
               "  if v_bl < -1 or v_blb < -1 or v_ref < -1 or v_top < -1 or v_low < -1",
               f"    echo \"error: no bit-line sample at code $&code, {condition} condition\"",
               "    quit 1", "  end",
               "  let split = (v_blb - v_bl)*1000",
               "  let delay = (t_se - t_dwl)*1e12",
+              "  let lead = (t_tail - t_wl)*1e12",
               "  let cut = 0",
               "  if t_wl > 0", "    let cut = (t_cut - t_se)*1e12", "  end",
               "  let kick = max(v_top - v_ref, v_ref - v_low)*1000"]
@@ -97,7 +114,8 @@ def measure(condition):
         lines += ["  let trims[code] = split",
                   "  echo \"trim_split$&code$mv = $&split\"",
                   "  echo \"trim_delay$&code$ps = $&delay\"",
-                  "  if t_wl > 0", "    echo \"trim_cut$&code$ps = $&cut\"", "  end",
+                  "  if t_wl > 0", "    echo \"trim_cut$&code$ps = $&cut\"",
+                  "    echo \"trim_decision$&code$ps = $&lead\"", "  end",
                   "  echo \"trim_kick$&code$mv = $&kick\"",
                   "  if code > 0", "    let step = split - trims[code-1]",
                   "    if step < least_trim_step", "      let least_trim_step = step", "    end", "  end",
@@ -120,17 +138,19 @@ def measure(condition):
                   "    if step < least_step", "      let least_step = step", "    end", "  end"]
     else:
         lines += ["  let change = split - trims[code]",
+                  f"  let {condition}_changes[code] = change",
                   f"  echo \"{condition}_change$&code$mv = $&change\""]
     return lines
 
 
 def deck(conditions=None):
     lines = header()
-    saves = ["v(xdut.dpb)", "v(xdut.dwl)", "v(xdut.se)", "v(xdut.wl0)",
-             "v(xdut.bl0)", "v(xdut.blb0)", "v(xdut.xtimer.vbn)", "v(vdd_m)"]
+    saves = ["v(xdut.dpb)", "v(xdut.dwl)", "v(xdut.se)", "v(xdut.wl0)", f"v(xdut.bl{PROBE})",
+             f"v(xdut.blb{PROBE})", "v(xdut.xtimer.vbn)", "v(vdd_m)", "i(vonset)"]
     lines += ["", ".control", "save " + " ".join(saves), "set mv = \"_mv\"", "set ps = \"_ps\"",
               "let least_step = 1e9", "let least_trim_step = 1e9", "let worst_cut = 0", "let worst_kick = 0",
-              "let splits = vector(8)", "let trims = vector(8)"]
+              "let splits = vector(8)", "let trims = vector(8)", "let hot_changes = vector(8)",
+              "let cold_changes = vector(8)"]
     for condition, vdd, temp in conditions or CONDITIONS:
         lines += ["", f"* {condition} condition"]
         # One reset a condition, to change the supply and temperature. The
@@ -145,6 +165,14 @@ def deck(conditions=None):
                   f"  tran 5p {STOP_NS}n 0 20p uic"]
         lines += measure(condition)
         lines += ["  destroy all", "  let code = code + 1", "end"]
+    # Same-die loss at 85 C of the split at the median die's code
+    if any(condition == "hot" for condition, _, _ in conditions or CONDITIONS):
+        lines += ["", "let chosen = 7", "let code = 6",
+                  "while code >= 0",
+                  f"  if trims[code] >= {FIRST_PASS_MV}", "    let chosen = code + 1", "  end",
+                  "  let code = code - 1", "end",
+                  "let hot_loss = -hot_changes[chosen] / trims[chosen] * 100",
+                  "echo \"median_code = $&chosen\"", "echo \"hot_loss_pct = $&hot_loss\""]
     lines += ["", "let split0 = trims[0]", "let split6 = trims[6]",
               "echo \"step_mv = $&least_step\"", "echo \"trim_step_mv = $&least_trim_step\"",
               "echo \"trim_split0_mv = $&split0\"", "echo \"trim_split6_mv = $&split6\"",
@@ -153,5 +181,15 @@ def deck(conditions=None):
     return "\n".join(lines)
 
 
-if __name__ == "__main__":
+def main(argv):
+    """With a folder, also writes trim_at.sp there: the trim condition alone,
+    a scratch deck for timer design runs."""
     (HERE / "trim_step.sp").write_text(deck())
+    if len(argv) > 1:
+        target = pathlib.Path(argv[1])
+        target.mkdir(parents=True, exist_ok=True)
+        (target / "trim_at.sp").write_text(deck([("trim", 1.62, 27)]))
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -183,17 +183,20 @@ def main():
     print(f"search_agrees = {int((chosen, rejected) == table_rule(table))}")
 
     sequence = pattern.march()
-    saves = macro_deck.macro_saves(False) + ["v(xdut.se)"]
+    saves = macro_deck.macro_saves(False) + ["v(xdut.se)", "i(vonset)"]
     saves += [f"v(xdut.bl{b})" for b in range(pattern.BITS)] + [f"v(xdut.blb{b})" for b in range(pattern.BITS)]
+    inputs = {bit: macro_deck.input_vectors(bit) for bit in range(pattern.BITS)}
+    saves += [name for pair in inputs.values() for name in pair if name not in saves]
     text = macro_deck.deck(f"trimmed_read: pattern at the corner, TRIM {chosen}", sequence, chosen, saves,
-                           "final.dat", header=[corner_header], includes=includes(workdir))
+                           "final.dat", header=[corner_header], includes=includes(workdir), onset=True)
     simulate("final", text, workdir)
     data = macro_check.read_wrdata(str(workdir / "final.dat"))
     figures = macro_check.score(data, sequence, vdd)
-    split = macro_check.split_at_sense(data, sequence, vdd)
+    split, split_column = macro_check.split_at_sense(data, sequence, vdd, inputs=inputs)
     print(f"correct_bits = {figures['bits']}")
     print(f"access_ns = {figures['access_ns']:.4f}")
     print(f"split_mv = {split:.2f}")
+    print(f"split_column = {split_column}")
     print(f"se_read_min = {figures['se_read_min']}")
     print(f"se_read_max = {figures['se_read_max']}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -50,30 +50,19 @@ C {lab_pin.sym} 280 160 0 0 {name=l29 lab=ON}
 C {lab_pin.sym} 320 130 0 0 {name=l30 lab=R0}
 C {lab_pin.sym} 320 190 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 320 160 0 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 60 0 0 {name=MRA1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {second copy for faster settling} 540 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 480 60 0 0 {name=l33 lab=VDD}
-C {lab_pin.sym} 520 30 0 0 {name=l34 lab=VBP}
-C {lab_pin.sym} 520 90 0 0 {name=l35 lab=R1}
-C {lab_pin.sym} 520 60 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 160 0 0 {name=MRD1 L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 160 0 0 {name=l37 lab=ON}
-C {lab_pin.sym} 520 130 0 0 {name=l38 lab=R1}
-C {lab_pin.sym} 520 190 0 0 {name=l39 lab=VSS}
-C {lab_pin.sym} 520 160 0 0 {name=l40 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -160 0 0 {name=MPD L=0.15 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-T {two replica currents, drain near VDD less one threshold} 340 -180 0 0 0.2 0.2 {}
+T {one replica current, drain near VDD less one threshold} 340 -180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 -160 0 0 {name=l41 lab=VBP}
 C {lab_pin.sym} 320 -190 0 0 {name=l42 lab=VDD}
 C {lab_pin.sym} 320 -130 0 0 {name=l43 lab=VBP}
 C {lab_pin.sym} 320 -160 0 0 {name=l44 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -160 0 0 {name=MPM L=0.15 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-T {1:1 copy of the replica current} 740 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -160 0 0 {name=MPM L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {half copy, so the bias draws 1.5 cell currents} 740 -180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 680 -160 0 0 {name=l45 lab=VBP}
 C {lab_pin.sym} 720 -190 0 0 {name=l46 lab=VDD}
 C {lab_pin.sym} 720 -130 0 0 {name=l47 lab=VBN}
 C {lab_pin.sym} 720 -160 0 0 {name=l48 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 900 260 0 0 {name=MND L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 260 0 0 {name=MND L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {reference of the starving device} 940 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 260 0 0 {name=l49 lab=VBN}
 C {lab_pin.sym} 920 230 0 0 {name=l50 lab=VBN}

@@ -22,8 +22,8 @@ C {lab_pin.sym} -20 160 0 0 {name=l13 lab=EN}
 C {lab_pin.sym} 20 130 0 0 {name=l14 lab=N1}
 C {lab_pin.sym} 20 190 0 0 {name=l15 lab=N2}
 C {lab_pin.sym} 20 160 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MNS L=0.15 W=3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-T {three units of MND} 40 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MNS L=0.15 W=5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {twelve times MND, six cell currents} 40 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 260 0 0 {name=l17 lab=VBN}
 C {lab_pin.sym} 20 230 0 0 {name=l18 lab=N2}
 C {lab_pin.sym} 20 290 0 0 {name=l19 lab=VSS}

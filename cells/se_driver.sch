@@ -21,14 +21,14 @@ C {lab_pin.sym} 180 -60 0 0 {name=l9 lab=X1}
 C {lab_pin.sym} 220 -90 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 220 -30 0 0 {name=l11 lab=X2}
 C {lab_pin.sym} 220 -60 0 0 {name=l12 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=MN2 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=MN2 L=0.15 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 T {timed edge falls here} 240 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 60 0 0 {name=l13 lab=X1}
 C {lab_pin.sym} 220 30 0 0 {name=l14 lab=X2}
 C {lab_pin.sym} 220 90 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 220 60 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=MP3 L=0.15 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-T {16 tails of 2 um and 20 fF, rising edge timed} 440 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=MP3 L=0.15 W=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {sixteen tails and the drawn SE wire, rising edge timed} 440 -80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 -60 0 0 {name=l17 lab=X2}
 C {lab_pin.sym} 420 -90 0 0 {name=l18 lab=VDD}
 C {lab_pin.sym} 420 -30 0 0 {name=l19 lab=SE}

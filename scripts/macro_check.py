@@ -16,6 +16,7 @@ import sys
 
 import numpy as np
 
+import macro_deck
 import pattern
 
 # name: access sequence and its clock period, ns
@@ -28,6 +29,13 @@ SEQUENCES = {
 }
 SAMPLE_BEFORE_RISE_NS = 0.5
 TAIL_ONSET = 0.25
+
+# The decision instant: a replica of the tail on SE reaching 1% of its peak
+TAIL_CURRENT = "i(vonset)"
+ONSET_FRACTION = 0.01
+
+# A ratio needs a bit-line split well above the solver's noise
+RATIO_FLOOR_V = 1e-3
 ROW_OPEN_FRACTION = 0.1
 NS = 1e-9
 PS = 1e-12
@@ -182,32 +190,74 @@ def bit_line_swing(data, sequence, vdd, first_cycle=0, cycle_ns=pattern.CYCLE_NS
     return worst * 1e3
 
 
-def split_at_sense(data, sequence, vdd, first_cycle=0, cycle_ns=pattern.CYCLE_NS):
-    """Least bit-line split over all columns and reads, mV, where SE rises
-    through a quarter of the supply and the tail starts to conduct.
+def decision_instants(data, sequence, vdd, first_cycle=0, cycle_ns=pattern.CYCLE_NS):
+    """Time of every read's decision, where the replica tail's current first
+    reaches ONSET_FRACTION of its peak in that read's high phase.
 
-    Signed toward the stored data, so a split of the wrong sign is negative.
-    A read with no SE edge fails.
+    A read whose replica tail draws no current fails.
     """
     time = column(data, "time")
-    sense = column(data, "v(xdut.se)")
-    true_lines = [column(data, f"v(xdut.bl{bit})") for bit in range(pattern.BITS)]
-    false_lines = [column(data, f"v(xdut.blb{bit})") for bit in range(pattern.BITS)]
-    least = math.inf
+    current = column(data, TAIL_CURRENT)
+    instants = {}
     for offset, access in enumerate(sequence):
         if access.write:
             continue
         rise = pattern.rise_time(first_cycle + offset, cycle_ns) * NS
-        edges = crossings(time, sense, vdd * TAIL_ONSET, rise, rise + cycle_ns / 2 * NS, rising=True)
+        window = (time >= rise) & (time <= rise + cycle_ns / 2 * NS)
+        peak = float(current[window].max()) if window.any() else 0.0
+        if not peak > 0:
+            raise CheckError(f"no tail current in the read at {rise / NS:.2f} ns")
+        edges = crossings(time, current, peak * ONSET_FRACTION, rise, rise + cycle_ns / 2 * NS, rising=True)
         if not edges:
-            raise CheckError(f"no SE edge in the read at {rise / NS:.2f} ns")
+            raise CheckError(f"no tail onset in the read at {rise / NS:.2f} ns")
+        instants[offset] = edges[0]
+    return instants
+
+
+def split_at_sense(data, sequence, vdd, first_cycle=0, cycle_ns=pattern.CYCLE_NS, inputs=None):
+    """Least split at the sense amplifiers' inputs over all columns and
+    reads, mV, at each read's decision instant, and the column that gave it.
+
+    inputs maps a column to its (true, false) input vectors; the bit lines
+    stand for a column that it does not name. Signed toward the stored
+    data, so a split of the wrong sign is negative.
+    """
+    time = column(data, "time")
+    instants = decision_instants(data, sequence, vdd, first_cycle, cycle_ns)
+    names = {bit: (f"v(xdut.bl{bit})", f"v(xdut.blb{bit})") for bit in range(pattern.BITS)}
+    names.update(inputs or {})
+    waves = {bit: (column(data, true), column(data, false)) for bit, (true, false) in names.items()}
+    least, where = math.inf, None
+    for offset, instant in instants.items():
+        access = sequence[offset]
         for bit in range(pattern.BITS):
-            difference = float(np.interp(edges[0], time, true_lines[bit]) - np.interp(edges[0], time, false_lines[bit]))
+            true, false = waves[bit]
+            difference = float(np.interp(instant, time, true) - np.interp(instant, time, false))
             sign = 1 if access.data >> bit & 1 else -1
-            least = min(least, sign * difference)
+            if sign * difference < least:
+                least, where = sign * difference, bit
+    if where is None:
+        raise CheckError("no read in the sequence")
+    return least * 1e3, where
+
+
+def input_split_ratio(data, sequence, vdd, bit, inputs, first_cycle=0, cycle_ns=pattern.CYCLE_NS):
+    """Least ratio, over the reads, of one column's split at the sense
+    amplifier's inputs to its bit-line split, at the decision instant."""
+    time = column(data, "time")
+    instants = decision_instants(data, sequence, vdd, first_cycle, cycle_ns)
+    true_input, false_input = (column(data, name) for name in inputs)
+    true_line, false_line = column(data, f"v(xdut.bl{bit})"), column(data, f"v(xdut.blb{bit})")
+    least = math.inf
+    for instant in instants.values():
+        line = float(np.interp(instant, time, true_line) - np.interp(instant, time, false_line))
+        if abs(line) < RATIO_FLOOR_V:
+            raise CheckError(f"column {bit} has {line * 1e3:.2f} mV of bit-line split at {instant / NS:.2f} ns")
+        split = float(np.interp(instant, time, true_input) - np.interp(instant, time, false_input))
+        least = min(least, split / line)
     if least == math.inf:
         raise CheckError("no read in the sequence")
-    return least * 1e3
+    return least
 
 
 # ----------------------------------------------------------------------------
@@ -440,6 +490,11 @@ def report(data, names, vdd):
                 lines.append(f"bl_swing_mv = {bit_line_swing(data, sequence, vdd, first, cycle_ns):.1f}")
             lines.append(f"kick_mv = {kick(data, sequence, vdd, first, cycle_ns):.1f}")
             lines.append(f"cut_ps = {cut_delay(data, sequence, vdd, first, cycle_ns):.1f}")
+            probe = pattern.BITS - 1
+            if TAIL_CURRENT in data and f"v(xdut.bl{probe})" in data:
+                ratio = input_split_ratio(data, sequence, vdd, probe, macro_deck.input_vectors(probe),
+                                          first, cycle_ns)
+                lines.append(f"input_split_ratio = {ratio:.3f}")
         elif name == "reread":
             # The second read leaves Q as it was, so a read that never
             # sensed would score correct. Its one SE pulse is required.

@@ -2,7 +2,13 @@
 # macro_deck.py: types out ngspice decks that run the macro
 # ----------------------------------------------------------------------------
 
+import pathlib
+import re
+
 import pattern
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SENSE_AMP = ROOT / "build" / "cells" / "sense_amp.spice"
 
 BLOCK_FILES = ["ctrl", "row_decoder", "se_timer", "sram_column", "sram_column_sch", "segmora"]
 INPUT_PINS = ["CE", "WE"] + [f"A{b}" for b in range(4)] + [f"D{b}" for b in range(pattern.BITS)]
@@ -48,14 +54,15 @@ def stop_time(sequence, cycle_ns=pattern.CYCLE_NS):
 
 def deck(title, sequence, trim, saves, data_file, after_rise_ns=None, preset=None,
          includes=None, header=None, max_step_ps=500, cycle_ns=pattern.CYCLE_NS, drawn=False,
-         options=()):
+         options=(), onset=False):
     """The macro under a sequence of accesses, from kit buffers on a bench supply.
 
     preset maps word -> value and sets every cell by .ic before the first cycle;
     drawn names column 15's cells as in its flat extraction.
     includes lists block files; header and includes are absolute paths in a
     command bench, and $ROOT paths in a signoff deck. options are added to
-    the solver's.
+    the solver's. onset adds a replica of the sense amplifier's tail on SE,
+    whose current i(vonset) marks each read's decision instant.
     """
     lines = [f"* {title}", ""]
     if header:
@@ -90,6 +97,8 @@ def deck(title, sequence, trim, saves, data_file, after_rise_ns=None, preset=Non
         lines.append(f"xbtrim{bit} trim{bit}_s 0 0 vdd_b vdd_b trim{bit} sky130_fd_sc_hd__buf_2")
 
     lines += instance_lines()
+    if onset:
+        lines += [""] + tail_replica_lines()
 
     if preset is not None:
         lines += ["", "* array preset"]
@@ -113,6 +122,56 @@ def instance_lines():
         lines.append(f"xql{bit} q{bit} 0 0 vdd_b vdd_b qn{bit} sky130_fd_sc_hd__inv_2")
         lines.append(f"cql{bit} q{bit} 0 {Q_LOAD_FF}f")
     return lines
+
+
+def tail_size(netlist=SENSE_AMP):
+    """W and L of the sense amplifier's tail, from its netlist."""
+    text = pathlib.Path(netlist).read_text()
+    match = re.search(r"(?im)^XMTAIL\s.*?\bL=(\S+)\s+W=(\S+)", text)
+    if not match:
+        raise ValueError(f"{netlist}: no XMTAIL with L and W")
+    return float(match.group(2)), float(match.group(1))
+
+
+def tail_replica_lines(netlist=SENSE_AMP):
+    """A copy of the tail on the SE line, fed from the bench supply.
+
+    The decision instant is where its current reaches 1% of its full value,
+    so the split is taken where the sense amplifiers' tails start.
+    """
+    width, length = tail_size(netlist)
+    return ["* replica of the sense amplifier's tail, on the bench supply",
+            "vonset vdd_b onset_d 0",
+            f"xonset onset_d xdut.se 0 0 sky130_fd_pr__nfet_01v8 L={length:g} W={width:g} nf=1"]
+
+
+def sense_inputs(netlist=SENSE_AMP):
+    """Gate nets of the sense amplifier's first input unit on each side."""
+    text = pathlib.Path(netlist).read_text()
+    nets = []
+    for side in ("L", "R"):
+        match = re.search(rf"(?im)^XMIN{side}0\s+\S+\s+(\S+)\s", text)
+        if not match:
+            raise ValueError(f"{netlist}: no XMIN{side}0")
+        nets.append(match.group(1))
+    return tuple(nets)
+
+
+def input_vectors(bit, drawn=True, netlist=SENSE_AMP):
+    """The (true, false) input vectors of one column's sense amplifier.
+
+    A gate on a bit line is probed at the macro's bit line. An inner net of
+    the drawn column 15 is flat once extracted (xsense_inl).
+    """
+    vectors = []
+    for net in sense_inputs(netlist):
+        if net.upper() in ("BL", "BLB"):
+            vectors.append(f"v(xdut.{net.lower()}{bit})")
+        elif drawn and bit == pattern.BITS - 1:
+            vectors.append(f"v(xdut.xcol{bit}.xsense_{net.lower()})")
+        else:
+            vectors.append(f"v(xdut.xcol{bit}.xsense.{net.lower()})")
+    return tuple(vectors)
 
 
 def macro_saves(bit_lines=True):

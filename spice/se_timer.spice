@@ -21,10 +21,13 @@ xstop3 SEB WRDONEN STOP VDD VSS   nand2
 
 xstage  START EN RAMP VBN VDD VSS  delay_stage
 
-* Code k turns k equal loads on by pulling their sources low. Loads are only
-* ever added as the code rises, so the delay is monotonic in the code
-* whatever the mismatch.
-xcap1  RAMP THERM1B VSS  trim_cap
+* Code k turns loads on by pulling their sources low. Loads are only ever
+* added as the code rises, so the delay is monotonic in the code whatever
+* the mismatch. The first step is three loads, because at code 0 the row is
+* still rising and its split grows slowly.
+xcap1a RAMP THERM1B VSS  trim_cap
+xcap1b RAMP THERM1B VSS  trim_cap
+xcap1c RAMP THERM1B VSS  trim_cap
 xcap2  RAMP THERM2B VSS  trim_cap
 xcap3  RAMP THERM3B VSS  trim_cap
 xcap4  RAMP THERM4B VSS  trim_cap
@@ -34,10 +37,10 @@ xcap7  RAMP THERM7B VSS  trim_cap
 
 xdriver  RAMP SE VDD VSS  se_driver
 
-* CUT ends the word line. It is SE's twin without the sixteen sense
-* amplifiers on it, so its edge leads SE's and the row falls within the
-* cut budget even at ss.
-xcutdrv  RAMP CUT VDD VSS  se_driver
+* CUT ends the word line. Its driver trips with SE's but carries only four
+* predecode gates, so its edge leads SE's and the row falls within the cut
+* budget even at ss.
+xcutdrv  RAMP CUT VDD VSS  cut_driver
 
 * ----------------------------------------------------------------------------
 * Thermometer decode of TRIM
@@ -72,8 +75,8 @@ xcomp7  THERM7B THERM7  VDD VSS  inv
 
 * The copy starts from the dummy predecode line, as the dummy word line does,
 * so the rows' own predecode, row gate and driver stand against the dummy
-* row's in the timer path. Its ramp sees six of the timer's seven off loads
-* and the same two drivers.
+* row's in the timer path. Its ramp sees as many loads as the timer's ramp
+* and the same two driver inputs.
 * ROWEN falls only when COPYIN falls; the rows themselves fall from the
 * predecoded lines.
 xcopy   COPYIN BIASEN RAMPC VBN VDD VSS  delay_stage
@@ -85,13 +88,13 @@ xcload4  RAMPC VDD VSS  trim_cap
 xcload5  RAMPC VDD VSS  trim_cap
 xcload6  RAMPC VDD VSS  trim_cap
 
-* One load on, and one fewer off, hold the rows back by about one step.
-* Codes 0 and 1 then leave almost no split where the tail starts to
-* conduct and code 2 about 35 mV (tt, 1.62 V), so most dice first pass at
-* code 1 or 2 and the search binds.
-xcextra  RAMPC VSS VSS  trim_cap
+* Three loads on, and three fewer off, hold the rows back so that SE's decision
+* at code 0 comes shortly after the selected row's half-supply point.
+xcextra1  RAMPC VSS VSS  trim_cap
+xcextra2  RAMPC VSS VSS  trim_cap
+xcextra3  RAMPC VSS VSS  trim_cap
 
 xcdriver  RAMPC ROWEN VDD VSS  se_driver
-xcdummy   RAMPC CUTC VDD VSS   se_driver
+xcdummy   RAMPC CUTC VDD VSS   cut_driver
 
 .ends se_timer

@@ -10,6 +10,7 @@ import pattern
 
 VDD = 1.8
 STEP = 0.02e-9
+TAIL_A = 2e-4
 
 
 def synthetic(sequence, access_ns=1.5, stuck_bit=None, current_a=1e-4, lost_word=None,
@@ -138,6 +139,7 @@ def with_bit_lines(sequence, data, split_v=0.1, se_at_ns=1.2, wrong_column=None,
     """Bit lines that part by split_v at SE, toward the read data."""
     time = data["time"]
     sense = np.zeros_like(time)
+    tail = np.zeros_like(time)
     for bit in range(pattern.BITS):
         data[f"v(xdut.bl{bit})"] = np.full_like(time, VDD)
         data[f"v(xdut.blb{bit})"] = np.full_like(time, VDD)
@@ -147,6 +149,7 @@ def with_bit_lines(sequence, data, split_v=0.1, se_at_ns=1.2, wrong_column=None,
         rise = pattern.rise_time(cycle) * 1e-9
         start, fire = rise + 0.5e-9, rise + se_at_ns * 1e-9
         sense[(time >= fire) & (time < rise + 5e-9)] = VDD
+        tail[(time >= fire) & (time < rise + 5e-9)] = TAIL_A
         ramp = np.clip((time - start) / (fire - start), 0, None)
         window = (time >= rise) & (time < rise + 5e-9)
         for bit in range(pattern.BITS):
@@ -157,64 +160,80 @@ def with_bit_lines(sequence, data, split_v=0.1, se_at_ns=1.2, wrong_column=None,
             low = f"v(xdut.blb{bit})" if one else f"v(xdut.bl{bit})"
             data[low][window] = VDD - size * ramp[window]
     data["v(xdut.se)"] = sense
+    data["i(vonset)"] = tail
     return data
 
 
 def test_split_is_the_known_drop():
     sequence = pattern.march()
     data = with_bit_lines(sequence, synthetic(sequence), split_v=0.1)
-    # SE steps between two samples, so its quarter point lies 3/4 of a
-    # sample before the step, while the lines part at 100 mV per 0.7 ns
-    expected = 100 * (0.7e-9 - 0.75 * STEP) / 0.7e-9
-    assert macro_check.split_at_sense(data, sequence, VDD) == pytest.approx(expected, abs=0.5)
+    # The tail current steps between two samples, so its 1% point lies 0.99
+    # of a sample before the step, while the lines part at 100 mV per 0.7 ns
+    expected = 100 * (0.7e-9 - 0.99 * STEP) / 0.7e-9
+    split, where = macro_check.split_at_sense(data, sequence, VDD)
+    assert split == pytest.approx(expected, abs=0.5)
+    assert where in range(pattern.BITS)
 
 
 def test_split_is_taken_where_the_tail_starts_to_conduct():
     sequence = pattern.march()
     data = with_bit_lines(sequence, synthetic(sequence), split_v=0.1)
     time = data["time"]
-    sense = np.zeros_like(time)
+    tail = np.zeros_like(time)
     for cycle, access in enumerate(sequence):
         if access.write:
             continue
         rise = pattern.rise_time(cycle) * 1e-9
-        # SE ramps over 0.7 ns from the old fire time; the quarter point is
-        # 0.175 ns in, where the bit lines have parted by 100 * (1.375 - 0.5) / 0.7 mV
-        fire = rise + 1.2e-9
-        ramp = np.clip((time - fire) / 0.7e-9, 0, 1)
+        # The tail current rises as the square of the time after 1.0 ns to
+        # its peak at 1.4 ns; 1% of the peak comes 0.04 ns in, where the
+        # lines have parted by 100 * (1.04 - 0.5) / 0.7 mV
         window = (time >= rise) & (time < rise + 5e-9)
-        sense[window] = VDD * ramp[window]
-    data["v(xdut.se)"] = sense
-    for bit in range(pattern.BITS):
-        for name in (f"v(xdut.bl{bit})", f"v(xdut.blb{bit})"):
-            wave = data[name]
-            for cycle, access in enumerate(sequence):
-                if access.write:
-                    continue
-                rise = pattern.rise_time(cycle) * 1e-9
-                window = (time >= rise) & (time < rise + 5e-9)
-                low = wave[window] < VDD
-                drop = np.clip((time[window] - rise - 0.5e-9) / 0.7e-9, 0, None) * 0.1
-                wave[window] = np.where(low, VDD - drop, VDD)
-    assert macro_check.split_at_sense(data, sequence, VDD) == pytest.approx(100 * 0.875 / 0.7, abs=2)
+        growth = np.clip((time - rise - 1.0e-9) / 0.4e-9, 0, 1) ** 2
+        tail[window] = TAIL_A * growth[window]
+    data["i(vonset)"] = tail
+    split, _ = macro_check.split_at_sense(data, sequence, VDD)
+    assert split == pytest.approx(100 * 0.54 / 0.7, abs=1)
 
 
-def test_split_takes_the_weakest_column():
+def test_split_takes_the_weakest_column_in_either_place():
     sequence = pattern.march()
-    data = with_bit_lines(sequence, synthetic(sequence), split_v=0.1, weak=3)
-    assert macro_check.split_at_sense(data, sequence, VDD) == pytest.approx(50, abs=2)
+    for weak in (3, 12):
+        data = with_bit_lines(sequence, synthetic(sequence), split_v=0.1, weak=weak)
+        split, where = macro_check.split_at_sense(data, sequence, VDD)
+        assert split == pytest.approx(50, abs=2)
+        assert where == weak
 
 
 def test_split_against_the_data_is_negative():
     sequence = pattern.march()
     data = with_bit_lines(sequence, synthetic(sequence), split_v=0.1, wrong_column=7)
-    assert macro_check.split_at_sense(data, sequence, VDD) == pytest.approx(-100, abs=2)
+    split, where = macro_check.split_at_sense(data, sequence, VDD)
+    assert split == pytest.approx(-100, abs=2)
+    assert where == 7
 
 
-def test_read_without_sense_enable_fails():
+def test_split_at_named_inputs():
+    sequence = pattern.march()
+    data = with_bit_lines(sequence, synthetic(sequence), split_v=0.1)
+    # Column 5's inputs carry a quarter of its bit-line split
+    data["v(in5)"] = VDD - 0.25 * (VDD - data["v(xdut.bl5)"])
+    data["v(in5b)"] = VDD - 0.25 * (VDD - data["v(xdut.blb5)"])
+    split, where = macro_check.split_at_sense(data, sequence, VDD, inputs={5: ("v(in5)", "v(in5b)")})
+    assert where == 5
+    assert split == pytest.approx(25, abs=1)
+    ratio = macro_check.input_split_ratio(data, sequence, VDD, 5, ("v(in5)", "v(in5b)"))
+    assert ratio == pytest.approx(0.25, abs=0.01)
+    swapped = macro_check.input_split_ratio(data, sequence, VDD, 5, ("v(in5b)", "v(in5)"))
+    assert swapped == pytest.approx(-0.25, abs=0.01)
+
+
+def test_read_without_tail_current_fails():
     sequence = pattern.march()
     data = with_bit_lines(sequence, synthetic(sequence))
-    data["v(xdut.se)"] = np.zeros_like(data["time"])
+    data["i(vonset)"] = np.zeros_like(data["time"])
+    with pytest.raises(macro_check.CheckError):
+        macro_check.split_at_sense(data, sequence, VDD)
+    del data["i(vonset)"]
     with pytest.raises(macro_check.CheckError):
         macro_check.split_at_sense(data, sequence, VDD)
 

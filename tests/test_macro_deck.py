@@ -2,7 +2,10 @@
 # test_macro_deck.py: clock and input timing of the macro decks
 # ----------------------------------------------------------------------------
 
+import pathlib
 import re
+
+import pytest
 
 import macro_deck
 import pattern
@@ -79,3 +82,42 @@ def test_trim_sweep_reads_every_code_upward():
     codes = [a.trim for a in pattern.trim_codes()]
     assert codes == list(range(pattern.CODES))
     assert all(not a.write and not a.idle for a in pattern.trim_codes())
+
+
+# ----------------------------------------------------------------------------
+# Sense amplifier probes read from its netlist
+# ----------------------------------------------------------------------------
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases" / "sense_netlists"
+
+
+def test_tail_size_and_replica():
+    assert macro_deck.tail_size(CASES / "gates_on_lines.spice") == (1.2, 0.15)
+    assert macro_deck.tail_size(CASES / "isolated_inputs.spice") == (2.5, 0.2)
+    replica = macro_deck.tail_replica_lines(CASES / "isolated_inputs.spice")
+    assert any("L=0.2 W=2.5" in line and "xdut.se" in line for line in replica)
+
+
+def test_inputs_on_the_bit_lines_are_probed_there():
+    assert macro_deck.input_vectors(4, netlist=CASES / "gates_on_lines.spice") == (
+        "v(xdut.bl4)", "v(xdut.blb4)")
+    assert macro_deck.input_vectors(15, netlist=CASES / "gates_on_lines.spice") == (
+        "v(xdut.bl15)", "v(xdut.blb15)")
+
+
+def test_inner_inputs_keep_their_sides_and_the_drawn_names():
+    # The right unit is listed first in this netlist, and the sides still
+    # come out as (left, right)
+    netlist = CASES / "isolated_inputs.spice"
+    assert macro_deck.input_vectors(4, netlist=netlist) == ("v(xdut.xcol4.xsense.inl)", "v(xdut.xcol4.xsense.inr)")
+    assert macro_deck.input_vectors(15, netlist=netlist) == ("v(xdut.xcol15.xsense_inl)", "v(xdut.xcol15.xsense_inr)")
+    assert macro_deck.input_vectors(15, drawn=False, netlist=netlist)[0] == "v(xdut.xcol15.xsense.inl)"
+
+
+def test_netlist_without_tail_or_inputs_fails():
+    with pytest.raises(ValueError):
+        macro_deck.tail_size(CASES / "no_tail.spice")
+    with pytest.raises(ValueError):
+        macro_deck.sense_inputs(CASES / "no_tail.spice")
+    with pytest.raises(FileNotFoundError):
+        macro_deck.tail_size(CASES / "missing.spice")
