@@ -28,7 +28,7 @@ CONDITIONS = [("corner", None, None), ("trim", 1.62, 27), ("cold", 1.98, -40), (
 # CLK rises at 2 ns. The start-up pulses of a uic run are over by then, so
 # every edge is measured after it.
 AFTER = "td=2n"
-STOP_NS = 4.4
+STOP_NS = 5.0
 
 
 def header():
