@@ -55,7 +55,7 @@ csaqb saqb vss 3f
 save v(bl) v(blb) v(pcb)
 tran 2p 3.6n 0 10p uic
 let half = @vdd[dc]/2
-meas tran t_pcb when v(pcb)=$&half rise=1
+meas tran t_pcb when v(pcb)=$&half rise=1 td=2n
 let pair = v(blb) - v(bl)
 meas tran before find pair at=2.95n
 meas tran after find pair at=3.5n

@@ -499,12 +499,15 @@ set ports {BL BLB PCB WEN DIN SE SAQ SAQB VDD VSS}
 # The sense amplifier's input units are ABBA BAAB and the latch units ABBA,
 # each row with a dummy at both ends, and the tail device is split into two
 # fingers on the centre line.
+# PCB takes the precharge row's first track, so that the stubs of BL and BLB
+# cross it alike and neither line runs beside it. Beside BLB it coupled
+# twice as much to BLB as to BL and left the pair 5 mV apart at ss.
 set rows {
     {plain n {} {write_driver:MNWL write_driver:MNDL write_driver:MNDR write_driver:MNWR
         write_driver:MNI} {}
         {VSS BL BLB WEN DIN DINB nl nr} {}}
     {plain p {} {precharge:MPBL precharge:MPBLB precharge:MPEQ write_driver:MPI} {}
-        {VDD BL BLB PCB DIN DINB} {}}
+        {PCB VDD BL BLB DIN DINB} {}}
     {mirror n {sense_amp:MNBL2 sense_amp:MNBL1} {} {sense_amp:MNBR2 sense_amp:MNBR1}
         {VSS midb shield latb shield SAQB} {}}
     {mirror n {dummy:sense_amp:MINL0 sense_amp:MINL0 sense_amp:MINR0 sense_amp:MINR1
