@@ -2,18 +2,20 @@
 # error_model.py: read-failure model of the trimmed sense timing
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import math
 
 import numpy as np
-from scipy import stats
+from scipy import optimize, stats
 
 COLUMNS = 16
 CODES = 8
 MEDIAN_DIE = 0.5
 
-# chord of the bit-line split that gives the slew, mV
-SLEW_LOW_MV = 50.0
-SLEW_HIGH_MV = 200.0
+# Fit of the column read's split: it must pass the floor inside the window,
+# and the fit must come within the tolerance (RMS over the largest split).
+SPLIT_FLOOR_MV = 1.0
+FIT_TOLERANCE = 0.03
 
 
 class ModelError(Exception):
@@ -56,27 +58,85 @@ def value_at(time, values, instant, name="signal"):
     return float(np.interp(instant, time, values))
 
 
-def slew_and_onset(time, split, t_word_line):
-    """Bit-line slew S (mV/ps) and onset t0 (ps after the word line's half-supply point).
+# ----------------------------------------------------------------------------
+# Split model
+# ----------------------------------------------------------------------------
 
-    split is in volts against time in seconds. S is the chord of the split
-    from 50 to 200 mV, and t0 is where that straight line crosses zero.
+@dataclasses.dataclass(frozen=True)
+class Split:
+    """Split (mV) against the delay (ps) from the word line's half-supply point.
+
+    Zero until the opening, then a quadratic while the word line rises, which
+    meets the line S (d - t0) with the same slope at the join. The slope of
+    the split is the cell current over the line's capacitance, so it has no
+    step, and the join then lies as far past t0 as the opening lies before it.
     """
-    t_low = crossing(time, split, SLEW_LOW_MV / 1000, after=t_word_line - 1e-9, name="split")
-    t_high = crossing(time, split, SLEW_HIGH_MV / 1000, after=t_low, name="split")
-    slew = (SLEW_HIGH_MV - SLEW_LOW_MV) / ((t_high - t_low) * 1e12)
-    onset = (t_low - t_word_line) * 1e12 - SLEW_LOW_MV / slew
-    return slew, onset
+    slew: float
+    onset: float
+    opening: float
+
+    def __post_init__(self):
+        if not all(map(math.isfinite, (self.slew, self.onset, self.opening))):
+            raise ModelError("split parameters not finite")
+        if self.slew <= 0:
+            raise ModelError(f"slew {self.slew:.4g} mV/ps is not positive")
+        if not self.opening < self.onset:
+            raise ModelError(f"opening {self.opening:.4g} ps is not before t0 {self.onset:.4g} ps")
+
+    @property
+    def join(self):
+        return 2 * self.onset - self.opening
+
+    def __call__(self, delay_ps):
+        delay = np.asarray(delay_ps, dtype=float)
+        curvature = self.slew / (4 * (self.onset - self.opening))
+        rising = curvature * (delay - self.opening) ** 2
+        line = self.slew * (delay - self.onset)
+        return np.where(delay < self.opening, 0.0, np.where(delay < self.join, rising, line))
+
+
+def fit_split(delay_ps, split_mv, stop_ps, floor_mv=SPLIT_FLOOR_MV, tolerance=FIT_TOLERANCE):
+    """Least-squares split model of a column read up to stop_ps, and its RMS error (mV)."""
+    delay, split = _checked(delay_ps, split_mv, "split")
+    if not delay[0] < stop_ps <= delay[-1]:
+        raise ModelError(f"the read from {delay[0]:.4g} to {delay[-1]:.4g} ps does not cover {stop_ps:.4g} ps")
+    window = delay <= stop_ps
+    delay, split = delay[window], split[window]
+    start = crossing(delay, split, floor_mv, after=delay[0], name="split")
+
+    # Start from the line through the later half of the rise
+    late = delay >= (start + stop_ps) / 2
+    if np.count_nonzero(late) < 5:
+        raise ModelError("under five samples of the split's later half")
+    slew, intercept = np.polyfit(delay[late], split[late], 1)
+    if slew <= 0:
+        raise ModelError(f"split falls ({slew:.4g} mV/ps) in the later half of the read")
+    onset = -intercept / slew
+    width = max(onset - start, 1.0)
+
+    def residual(parameters):
+        slew, onset, width = parameters
+        return Split(slew, onset, onset - width)(delay) - split
+
+    span = stop_ps - delay[0]
+    guess = (slew, onset, min(width, span / 2))
+    bounds = ([1e-6, delay[0], 1e-3], [np.inf, stop_ps, span])
+    guess = tuple(np.clip(guess, bounds[0], bounds[1]))
+    result = optimize.least_squares(residual, guess, bounds=bounds, x_scale=(slew, span, span))
+    slew, onset, width = map(float, result.x)
+    model = Split(slew, onset, onset - width)
+    if model.opening <= delay[0]:
+        raise ModelError(f"the quadratic start opens at {model.opening:.4g} ps, before the read")
+    rms = float(np.sqrt(np.mean(result.fun ** 2)))
+    largest = float(np.max(split))
+    if rms > tolerance * largest:
+        raise ModelError(f"fit misses the split by {rms:.3g} mV RMS against {largest:.3g} mV")
+    return model, rms
 
 
 # ----------------------------------------------------------------------------
 # Model equations
 # ----------------------------------------------------------------------------
-
-def split_mv(slew, onset_ps, delay_ps):
-    """split(c) = S (d(c) - t0)."""
-    return slew * (np.asarray(delay_ps, dtype=float) - onset_ps)
-
 
 def column_failure(split, sigma):
     """2 Q(split / s): offset and noise beyond the split against either polarity.
