@@ -14,7 +14,8 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TRIM_VDD = 1.62
 TRIM_TEMP = 27
 SUPPLY_RANGE = (1.62, 1.98)
-MODEL_HEADER = ["Corner", "Supply (V)", "Code", "Split (mV)", "P(fail)"]
+MODEL_HEADER = ["Corner", "Supply (V)", "Temperature (C)", "Code", "Split (mV)", "P(fail)"]
+TEMPERATURE_RANGE = (-40, 85)
 
 # A log axis has no zero, so probabilities under the floor are drawn on it.
 PROBABILITY_FLOOR = 1e-12
@@ -115,27 +116,29 @@ def _model_row(line, where, entries):
         raise RecordError(f"{where}: {len(cells)} cells, expected {len(MODEL_HEADER)}")
     corner = _corner(cells[0], where)
     try:
-        vdd, code = float(cells[1]), int(cells[2])
-        split, probability = float(cells[3]), float(cells[4])
+        vdd, temp, code = float(cells[1]), float(cells[2]), int(cells[3])
+        split, probability = float(cells[4]), float(cells[5])
     except ValueError:
         raise RecordError(f"{where}: not a number") from None
     if not SUPPLY_RANGE[0] - 1e-6 <= vdd <= SUPPLY_RANGE[1] + 1e-6:
         raise RecordError(f"{where}: supply {vdd} V outside {SUPPLY_RANGE[0]} to {SUPPLY_RANGE[1]} V")
+    if not TEMPERATURE_RANGE[0] <= temp <= TEMPERATURE_RANGE[1]:
+        raise RecordError(f"{where}: temperature {temp} C outside {TEMPERATURE_RANGE[0]} to {TEMPERATURE_RANGE[1]} C")
     if not 0 <= code < CODES:
         raise RecordError(f"{where}: code {code} outside 0 to {CODES - 1}")
     if not (math.isfinite(split) and 0.0 <= probability <= 1.0):
         raise RecordError(f"{where}: split or probability out of range")
-    key = (corner, round(vdd, 3))
+    key = (corner, round(vdd, 3), temp)
     if code in entries.setdefault(key, {}):
-        raise RecordError(f"{where}: {corner} {vdd} V code {code} given twice")
+        raise RecordError(f"{where}: {corner} {vdd} V {temp:g} C code {code} given twice")
     entries[key][code] = (split, probability)
 
 
 def parse_model_table(path):
-    """Rows of the model's tables, as {(corner, vdd): [(split_mv, p_fail)] by code}.
+    """Rows of the model's tables, as {(corner, vdd, temp): [(split_mv, p_fail)] by code}.
 
     The model prints one table a corner, so every table under the header is
-    read. Every corner and supply that appears must list codes 0 to 7 once.
+    read. Every condition that appears must list codes 0 to 7 once.
     """
     path = pathlib.Path(path)
     try:
@@ -163,7 +166,7 @@ def parse_model_table(path):
     for key, by_code in entries.items():
         missing = [code for code in range(CODES) if code not in by_code]
         if missing:
-            raise RecordError(f"{path}: {key[0]} {key[1]} V lacks codes {missing}")
+            raise RecordError(f"{path}: {key[0]} {key[1]} V {key[2]:g} C lacks codes {missing}")
         table[key] = [by_code[code] for code in range(CODES)]
     return table
 
@@ -195,8 +198,8 @@ def _axes(count, sharey):
     return plt, figure, flat[:count]
 
 
-def _condition(vdd, temp=None):
-    return f"{vdd:.2f} V" if temp is None else f"{vdd:.2f} V, {temp:g} C"
+def _condition(vdd, temp):
+    return f"{vdd:.2f} V, {temp:g} C"
 
 
 def _colours(conditions):
@@ -205,11 +208,17 @@ def _colours(conditions):
             for index, condition in enumerate(sorted(set(conditions)))}
 
 
+def model_splits(rows):
+    """The model's split at each code, held at zero before the word line opens the cells."""
+    return [max(split, 0.0) for split, _ in rows]
+
+
 def draw_split(transistor, model, path):
+    """Transistor splits as solid lines, the model's at the same condition
+    dashed in the same colour."""
     model = model or {}
     corners = corner_order([key[0] for key in transistor] + [key[0] for key in model])
-    colours = _colours([key[1:] for key in transistor])
-    greys = {vdd: str(0.15 + 0.25 * index) for index, vdd in enumerate(sorted({key[1] for key in model}))}
+    colours = _colours([key[1:] for key in transistor] + [key[1:] for key in model])
     plt, figure, axes = _axes(len(corners), sharey=True)
     codes = list(range(CODES))
     for axis, corner in zip(axes, corners):
@@ -217,17 +226,17 @@ def draw_split(transistor, model, path):
             if name == corner:
                 axis.plot(codes, splits, marker="o", markersize=4, color=colours[(vdd, temp)],
                           label=_condition(vdd, temp))
-        for (name, vdd), rows in sorted(model.items()):
+        for (name, vdd, temp), rows in sorted(model.items()):
             if name == corner:
-                axis.plot(codes, [split for split, _ in rows], linestyle="--", color=greys[vdd],
-                          label=f"model, {_condition(vdd)}")
+                axis.plot(codes, model_splits(rows), linestyle="--", color=colours[(vdd, temp)],
+                          label=f"model, {_condition(vdd, temp)}")
         axis.axhline(0.0, color="gray", linewidth=0.6)
         axis.set_title(corner)
         axis.set_xticks(codes)
         axis.set_xlabel("TRIM code")
         axis.grid(alpha=0.3)
-        axis.legend(fontsize=7)
-    axes[0].set_ylabel("split at the tail's onset (mV)")
+        axis.legend(fontsize=6)
+    axes[0].set_ylabel("split at the sense amplifier (mV)")
     figure.suptitle("Bit-line split against trim code")
     figure.tight_layout()
     figure.savefig(path)
@@ -236,15 +245,15 @@ def draw_split(transistor, model, path):
 
 def draw_failure(model, path):
     corners = corner_order(key[0] for key in model)
-    colours = _colours(key[1] for key in model)
+    colours = _colours(key[1:] for key in model)
     plt, figure, axes = _axes(len(corners), sharey=True)
     codes = list(range(CODES))
     for axis, corner in zip(axes, corners):
-        for (name, vdd), rows in sorted(model.items()):
+        for (name, vdd, temp), rows in sorted(model.items()):
             if name == corner:
                 shown = [max(probability, PROBABILITY_FLOOR) for _, probability in rows]
-                axis.plot(codes, shown, marker="o", markersize=4, color=colours[vdd],
-                          label=_condition(vdd))
+                axis.plot(codes, shown, marker="o", markersize=4, color=colours[(vdd, temp)],
+                          label=_condition(vdd, temp))
         axis.set_yscale("log")
         axis.set_ylim(PROBABILITY_FLOOR / 3, 3.0)
         axis.set_title(corner)

@@ -64,11 +64,20 @@ def test_bad_split_record_fails(name):
 
 def test_model_table_known_answer():
     table = plot_trim.parse_model_table(CASES / "model_table.txt")
-    assert set(table) == {(corner, vdd) for corner in ("tt", "sf") for vdd in (1.62, 1.8, 1.98)}
-    assert table[("tt", 1.8)][3] == pytest.approx((22.0, 9.121e-2))
-    assert table[("sf", 1.62)][7] == pytest.approx((42.0, 2.434e-6))
-    assert table[("tt", 1.98)][7] == (72.0, 0.0)
-    assert table[("sf", 1.98)][0][0] == pytest.approx(-9.0)
+    assert set(table) == ({("tt", vdd, 27) for vdd in (1.62, 1.8, 1.98)}
+                          | {("sf", vdd, 85) for vdd in (1.62, 1.8, 1.98)} | {("sf", 1.62, 27)})
+    assert table[("tt", 1.8, 27)][3] == pytest.approx((22.0, 9.121e-2))
+    assert table[("sf", 1.62, 85)][7] == pytest.approx((42.0, 2.434e-6))
+    assert table[("sf", 1.62, 27)][7] == (72.0, 0.0)
+    assert table[("tt", 1.98, 27)][7] == (72.0, 0.0)
+    assert table[("sf", 1.98, 85)][0][0] == 0.0
+
+
+def test_a_negative_model_split_is_drawn_at_zero():
+    table = plot_trim.parse_model_table(CASES / "model_negative.txt")
+    assert table[("tt", 1.8, 27)][1][0] == pytest.approx(-4.0)
+    assert plot_trim.model_splits(table[("tt", 1.8, 27)])[:3] == [0.0, 0.0, 11.0]
+    assert plot_trim.model_splits([(-0.5, 1.0), (7.5, 0.2)]) == [0.0, 7.5]
 
 
 def test_one_table_a_corner_reads_as_one():
@@ -77,7 +86,8 @@ def test_one_table_a_corner_reads_as_one():
 
 
 @pytest.mark.parametrize("name", ["model_garbled.txt", "model_missing_code.txt", "model_repeated.txt",
-                                  "model_no_table.txt", "trim_step_record.txt", "no_such_record.txt"])
+                                  "model_no_table.txt", "model_no_temperature.txt",
+                                  "trim_step_record.txt", "no_such_record.txt"])
 def test_bad_model_record_fails(name):
     with pytest.raises(plot_trim.RecordError):
         plot_trim.parse_model_table(CASES / name)
