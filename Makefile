@@ -132,7 +132,7 @@ crossings: netlists cells
 # The butterfly reruns cell_snm at tt without mismatch, and the read waveform
 # is one 40 ns macro run (about 2 CPU minutes and 2.7 GB). The failure plot
 # needs the model's record, so it runs last and fails until that exists.
-MODEL_RECORD  := runs/model-20261225.txt
+MODEL_RECORD  := runs/model-20261226.txt
 WAVEFORM_DATA := build/plots/read_waveform/run/spec/read_waveform/tt/read_waveform.dat
 
 plots: netlists cells layout
