@@ -2,8 +2,8 @@
 # sram_column.tcl: Magic layout of the drawn SRAM column
 # ----------------------------------------------------------------------------
 #
-# Run from the project root (make layout). The periphery takes its device
-# sizes from build/cells/CELL.spice, so it follows the netlisted schematics.
+# Run from the project root (make layout). Periphery devices take their
+# sizes and nets from build/cells/CELL.spice, so they follow the schematics.
 
 set root     [pwd]
 set out_dir  $root/build/layout
@@ -25,6 +25,8 @@ proc um {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
 }
@@ -38,6 +40,28 @@ proc port {name layer x y} {
     label $name center $layer
 }
 
+# Manhattan wire through points {x1 y1 x2 y2 ...}
+proc wire {layer width points} {
+    set half [expr {$width / 2.0}]
+    for {set i 0} {$i + 3 < [llength $points]} {incr i 2} {
+        lassign [lrange $points $i [expr {$i + 3}]] x1 y1 x2 y2
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+# li to metal1, and metal1 to metal2
+proc mcon {x y} {
+    square viali $x $y 0.085
+    square metal1 $x $y 0.145
+}
+
+proc via1 {x y} {
+    square via1 $x $y 0.13
+    square metal1 $x $y 0.16
+    square metal2 $x $y 0.16
+}
+
 # ----------------------------------------------------------------------------
 # Bit cell, 4.0 x 3.72 um, rails and taps drawn by the array
 # ----------------------------------------------------------------------------
@@ -48,8 +72,8 @@ set cell_height 3.72
 load sram_column_bitcell
 units microns
 
-# nwell and diffusion
-rect nwell 0.12 2.30 3.88 3.72
+# nwell to both edges, so that it merges with the next column's
+rect nwell 0.0 2.30 4.0 3.72
 rect ndiff 0.255 1.05 3.745 1.47
 rect ndiff 1.00 1.05 3.00 1.69
 rect pdiff 1.055 2.72 2.945 3.14
@@ -107,494 +131,426 @@ foreach x {0.4 3.6} {
 save sram_column_bitcell
 
 # ----------------------------------------------------------------------------
-# Netlist look-up of the periphery devices
+# Netlist look-up
 # ----------------------------------------------------------------------------
 
-# devices(CELL,NAME) holds {drain gate source model W L}
+# devices(CELL,NAME) holds {drain gate source bulk model W L}
 proc read_cell {cell} {
     global cell_dir devices
     set handle [open $cell_dir/$cell.spice]
     set text [string map {"\n+" " "} [read $handle]]
     close $handle
     foreach line [split $text "\n"] {
-        if {![regexp -nocase {^x(m\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(\S+)(.*)$} \
-                $line -> name drain gate source model params]} {
+        if {![regexp -nocase {^x(m\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$} \
+                $line -> name drain gate source bulk model params]} {
             continue
         }
         if {![regexp -nocase {\sW=([0-9.]+)} $params -> width] ||
             ![regexp -nocase {\sL=([0-9.]+)} $params -> length]} {
             error "no W or L for $name in $cell.spice"
         }
-        set devices($cell,[string toupper $name]) [list $drain $gate $source $model $width $length]
+        if {[regexp -nocase {\snf=([0-9]+)} $params -> fingers] && $fingers != 1} {
+            error "$name in $cell.spice has nf=$fingers; draw fingers as units"
+        }
+        set devices($cell,[string toupper $name]) \
+            [list $drain $gate $source $bulk $model $width $length]
     }
 }
 
-foreach cell {precharge write_driver sense_amp} {
+foreach cell {bitcell precharge write_driver sense_amp} {
     read_cell $cell
 }
 
+# The bit cell is drawn by hand above, so its sizes are checked here.
+foreach {name width length} {MNL 0.64 0.15 MNR 0.64 0.15 MPL 0.42 0.25 MPR 0.42 0.25
+        MAL 0.42 0.15 MAR 0.42 0.15} {
+    if {![info exists devices(bitcell,$name)]} { error "bitcell has no $name" }
+    lassign $devices(bitcell,$name) - - - - - drawn_width drawn_length
+    if {$drawn_width != $width || $drawn_length != $length} {
+        error "bitcell $name is W=$drawn_width L=$drawn_length, drawn W=$width L=$length"
+    }
+    set placed(bitcell,$name) 1.0
+}
+
 # Device CELL:NAME, dummy:CELL:NAME for a shorted dummy of that device's
-# size, or CELL:NAME/2 for one of two fingers.
+# size on its bulk, or CELL:NAME/2 for one of two fingers.
 proc device {token} {
     global devices
     if {[string match */2 $token]} {
-        lassign [device [string range $token 0 end-2]] drain gate source model width length
-        return [list $drain $gate $source $model [expr {$width / 2.0}] $length]
+        lassign [device [string range $token 0 end-2]] drain gate source bulk model width length
+        return [list $drain $gate $source $bulk $model [expr {$width / 2.0}] $length]
     }
     set parts [split $token :]
     if {[lindex $parts 0] eq "dummy"} {
         set key [lindex $parts 1],[lindex $parts 2]
         if {![info exists devices($key)]} { error "no device $token" }
-        lassign $devices($key) drain gate source model width length
-        return [list VSS VSS VSS $model $width $length]
+        lassign $devices($key) drain gate source bulk model width length
+        return [list $bulk $bulk $bulk $bulk $model $width $length]
     }
     set key [lindex $parts 0],[lindex $parts 1]
     if {![info exists devices($key)]} { error "no device $token" }
     return $devices($key)
 }
 
+proc count_placed {token} {
+    global placed
+    if {[string match dummy:* $token]} { return }
+    set share 1.0
+    if {[string match */2 $token]} {
+        set share 0.5
+        set token [string range $token 0 end-2]
+    }
+    set key [join [split $token :] ,]
+    if {![info exists placed($key)]} { set placed($key) 0.0 }
+    set placed($key) [expr {$placed($key) + $share}]
+}
+
 # ----------------------------------------------------------------------------
-# Periphery rows
+# Device chains
 # ----------------------------------------------------------------------------
 #
-# A row is a line of diffusion strips with its routing channel below. Every
-# contact and gate of the row drops to one metal1 track of its net in that
-# channel (li for contacts, poly for gates). Nets that reach several
-# channels, and the ports, run vertically on metal2 at their own x. The
-# sense-amplifier rows are mirror images about the column's centre line,
-# with left and right nets exchanged, so that both sides see the same wiring.
+# A chain is a strip of diffusion with devices in series, drawn along x
+# (vertical gates) or along y (horizontal gates). Its items alternate a
+# terminal and a device token. A terminal is "c" (contact), "=NET" (contact,
+# checked against the devices' nets) or "~" (a junction with no contact),
+# optionally followed by extra length, for instance {c 0.05}. Devices are
+# centred across the strip on "middle". Where neighbours differ in width,
+# the wider diffusion stops 0.075 um short of the narrower gate.
 
-set contact_to_gate 0.285
-set strip_gap       0.40
-set track_pitch     0.46
-set first_track     0.50
-set centre          [expr {$cell_width / 2.0}]
+set contact_gap   0.055
+set end_enclosure 0.04
+set junction      0.21
 
-# left and right nets of the sense amplifier
-array set partner {
-    BL BLB  inl inr  xl xr  latb lat  midb mid  SAQB SAQ
-    BLB BL  inr inl  xr xl  lat latb  mid midb  SAQ SAQB
-}
-
-# x of the metal2 lines. The array fixes BL, BLB and the supplies, SE runs
-# on the centre line, and the sense-amplifier pairs sit mirrored about it.
-# A pair whose nets reach both halves of a row has a line on each side for
-# each net (offsets a and b), joined by a track across the latch row or by
-# a strap.
-array set bus_x {BL 0.4 VSS 1.2 SE 2.0 VDD 2.8 BLB 3.6}
-set offset 2.2
-foreach {net sides} {inl 2 xl 2 latb 2 midb 1 SAQB 1} {
-    set pair_a($net) $offset
-    set offset [expr {$offset + 0.6}]
-    if {$sides == 2} {
-        set pair_b($net) $offset
-        set offset [expr {$offset + 0.6}]
-    }
-}
-set next_bus_x [expr {$centre + $offset + 0.6}]
-
-proc bus_for {net} {
-    global bus_x next_bus_x
-    if {![info exists bus_x($net)]} {
-        set bus_x($net) $next_bus_x
-        set next_bus_x [expr {$next_bus_x + 0.6}]
-    }
-    return $bus_x($net)
-}
-
-# x of the metal2 line that a net uses on one side of the centre line
-proc side_bus {net side} {
-    global pair_a pair_b partner centre
-    if {[info exists pair_a($net)]} {
-        if {$side eq "left"} { return [expr {$centre - $pair_a($net)}] }
-        if {![info exists pair_b($net)]} { error "$net has no line on the right" }
-        return [expr {$centre + $pair_b($net)}]
-    }
-    if {[info exists partner($net)] && [info exists pair_a($partner($net))]} {
-        set other $partner($net)
-        if {$side eq "right"} { return [expr {$centre + $pair_a($other)}] }
-        if {![info exists pair_b($other)]} { error "$net has no line on the left" }
-        return [expr {$centre - $pair_b($other)}]
-    }
-    return [bus_for $net]
-}
-
-# vias onto the metal2 lines: bus_vias(x) is a list of {net y}
-proc via_to_bus {net x y} {
-    global bus_vias
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    square via1 $x $y 0.13
-    lappend bus_vias($x) [list $net $y]
-}
-
-# Diffusion strips of a list of devices, left to right: each strip is
-# {width {contact net x} {gate net x length} ...}, x from the first contact.
-# Neighbours share a contact where they have a net and a width in common.
-# A token ending in /2 is one of two parallel fingers of half the width.
-proc plan_strips {tokens} {
-    global contact_to_gate strip_gap
-    set strips {}
-    set strip {}
-    set x 0.0
-    set count [llength $tokens]
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [device [lindex $tokens $i]] drain gate source model width length
-        set last_net ""
-        if {[llength $strip] > 0} {
-            set last_net [lindex [lindex $strip end] 1]
-        }
-        if {[llength $strip] > 0 && [lindex $strip 0] == $width && \
-                ($last_net eq $drain || $last_net eq $source)} {
-            set far [expr {$last_net eq $drain ? $source : $drain}]
-        } else {
-            if {[llength $strip] > 0} {
-                lappend strips $strip
-                set x [expr {$x + 0.155 + $strip_gap + 0.155}]
-            }
-            # the terminal shared with the next device goes on the right
-            set near $source
-            set far $drain
-            if {$i + 1 < $count} {
-                lassign [device [lindex $tokens [expr {$i + 1}]]] next_drain - next_source
-                if {$drain ne $next_drain && $drain ne $next_source && \
-                        ($source eq $next_drain || $source eq $next_source)} {
-                    set near $drain
-                    set far $source
-                }
-            }
-            set strip [list $width [list contact $near $x]]
-        }
-        set gate_x [expr {$x + $contact_to_gate + $length / 2.0}]
-        set x [expr {$gate_x + $length / 2.0 + $contact_to_gate}]
-        lappend strip [list gate $gate $gate_x $length] [list contact $far $x]
-    }
-    if {[llength $strip] > 0} {
-        lappend strips $strip
-    }
-    return $strips
-}
-
-proc strips_span {strips} {
-    if {[llength $strips] == 0} { return 0.0 }
-    return [expr {[lindex [lindex [lindex $strips end] end] 2] + 0.31}]
-}
-
-# Shift strips by dx, or mirror them about axis after the shift.
-proc move_strips {strips dx {axis ""}} {
-    set moved {}
-    foreach strip $strips {
-        set items [list [lindex $strip 0]]
-        foreach item [lrange $strip 1 end] {
-            set x [expr {[lindex $item 2] + $dx}]
-            if {$axis ne ""} { set x [expr {2.0 * $axis - $x}] }
-            lappend items [lreplace $item 2 2 $x]
-        }
-        lappend moved $items
-    }
-    return $moved
-}
-
-# Draw one row, kind n or p, diffusion bottom at y0: outer-to-inner tokens
-# of the left half, tokens centred on the axis, outer-to-inner tokens of the
-# right half (drawn mirrored). Returns {pins top left right}, pins being
-# {net x contact top} or {net x gate length}.
-proc draw_row {kind left_tokens centre_tokens right_tokens y0} {
-    global centre strip_gap
-    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
-    set diffc [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
-    set tap [expr {$kind eq "n" ? "psubdiff" : "nsubdiff"}]
-    set tapc [expr {$kind eq "n" ? "psubdiffcont" : "nsubdiffcont"}]
-    set tap_net [expr {$kind eq "n" ? "VSS" : "VDD"}]
-
-    # place the three groups
-    set middle [plan_strips $centre_tokens]
-    set half [expr {[strips_span $middle] / 2.0}]
-    set strips [move_strips $middle [expr {$centre - $half + 0.155}]]
-    set inner [expr {$centre - $half - ([llength $middle] > 0 ? $strip_gap : $strip_gap / 2.0)}]
-    set plan [plan_strips $left_tokens]
-    set dx [expr {$inner - [strips_span $plan] + 0.155}]
-    lappend strips {*}[move_strips $plan $dx]
-    set plan [plan_strips $right_tokens]
-    set dx [expr {$inner - [strips_span $plan] + 0.155}]
-    lappend strips {*}[move_strips $plan $dx $centre]
-
-    # diffusion, contacts and gates
-    set pins {}
-    set top $y0
-    set low ""
-    set high ""
-    foreach strip $strips {
-        set width [lindex $strip 0]
-        set xs {}
-        foreach item [lrange $strip 1 end] {
-            lappend xs [lindex $item 2]
-        }
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.155}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.155}]
-        if {$low eq "" || $x1 < $low} { set low $x1 }
-        if {$high eq "" || $x2 > $high} { set high $x2 }
-        rect $diff $x1 $y0 $x2 [expr {$y0 + $width}]
-        set top [expr {max($top, $y0 + $width)}]
-        foreach item [lrange $strip 1 end] {
-            lassign $item what net x length
-            if {$what eq "contact"} {
-                rect $diffc [expr {$x - 0.085}] [expr {$y0 + 0.06}] [expr {$x + 0.085}] [expr {$y0 + $width - 0.06}]
-                lappend pins [list $net $x contact [expr {$y0 + $width + 0.02}]]
-            } else {
-                rect poly [expr {$x - $length / 2.0}] $y0 [expr {$x + $length / 2.0}] [expr {$y0 + $width + 0.13}]
-                lappend pins [list $net $x gate $length]
-            }
-        }
-    }
-
-    # a tap at each end
-    foreach x [list [expr {$low - $strip_gap - 0.155}] [expr {$high + $strip_gap + 0.155}]] {
-        rect $tap [expr {$x - 0.155}] $y0 [expr {$x + 0.155}] [expr {$y0 + 0.42}]
-        rect $tapc [expr {$x - 0.085}] [expr {$y0 + 0.125}] [expr {$x + 0.085}] [expr {$y0 + 0.295}]
-        lappend pins [list $tap_net $x contact [expr {$y0 + 0.44}]]
-    }
-    set low [expr {$low - $strip_gap - 0.31}]
-    set high [expr {$high + $strip_gap + 0.31}]
-    set top [expr {max($top, $y0 + 0.42)}]
-    if {$kind eq "p"} {
-        rect nwell [expr {$low - 0.18}] [expr {$y0 - 0.18}] [expr {$high + 0.18}] [expr {$top + 0.18}]
-        set top [expr {$top + 0.18}]
+# paint in along/across coordinates, nothing while a chain is measured
+set measuring 0
+proc orect {orient layer a1 c1 a2 c2} {
+    global measuring
+    if {$measuring} { return }
+    if {$orient eq "x"} {
+        rect $layer $a1 $c1 $a2 $c2
     } else {
-        set top [expr {$top + 0.13}]
+        rect $layer $c1 $a1 $c2 $a2
     }
-    return [list $pins $top $low $high]
 }
 
-# Stubs from a row's pins of one net down to its track at y
-proc drop_pins {pins net y y0 side} {
-    global centre
-    set xs {}
-    foreach pin $pins {
-        lassign $pin pin_net x what value
-        if {$pin_net ne $net} { continue }
-        if {$side eq "left" && $x > $centre} { continue }
-        if {$side eq "right" && $x < $centre} { continue }
-        lappend xs $x
-        if {$what eq "contact"} {
-            rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] $value
+proc oxy {orient along across} {
+    if {$orient eq "x"} { return [list $along $across] }
+    return [list $across $along]
+}
+
+# Returns {terminals gates end}: a terminal is {net along low high}, the
+# contact's centre along the strip and its extent across, or {net along}
+# for a junction; a gate is {net along length width}.
+proc chain {kind orient start middle items} {
+    global contact_gap end_enclosure junction measuring
+    set diff  [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set diffc [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
+
+    set terms {}
+    set tokens {}
+    foreach {term token} [lrange $items 0 end-1] {
+        lappend terms $term
+        lappend tokens $token
+    }
+    lappend terms [lindex $items end]
+    set last [llength $tokens]
+
+    # nets of the terminals
+    lassign [device [lindex $tokens 0]] drain - source
+    set spec [lindex [lindex $terms 0] 0]
+    if {[string index $spec 0] eq "="} {
+        set net [string range $spec 1 end]
+    } elseif {$last > 1} {
+        lassign [device [lindex $tokens 1]] next_drain - next_source
+        set net [expr {$drain eq $next_drain || $drain eq $next_source ? $source : $drain}]
+    } else {
+        set net $drain
+    }
+    set nets [list $net]
+    foreach token $tokens term [lrange $terms 1 end] {
+        lassign [device $token] drain - source
+        if {$net eq $drain} {
+            set net $source
+        } elseif {$net eq $source} {
+            set net $drain
         } else {
-            set half [expr {$value / 2.0}]
-            set pad [expr {max($half, 0.165)}]
-            rect poly [expr {$x - $half}] [expr {$y - 0.135}] [expr {$x + $half}] $y0
-            rect poly [expr {$x - $pad}] [expr {$y - 0.135}] [expr {$x + $pad}] [expr {$y + 0.135}]
-            square polycont $x $y 0.085
-            rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+            error "$token does not meet net $net"
         }
-        square viali $x $y 0.085
+        set spec [lindex $term 0]
+        if {[string index $spec 0] eq "=" && [string range $spec 1 end] ne $net} {
+            error "$token ends on $net, not [string range $spec 1 end]"
+        }
+        lappend nets $net
     }
-    return $xs
+    if {[string index [lindex [lindex $terms 0] 0] 0] eq "="} {
+        set first [string range [lindex [lindex $terms 0] 0] 1 end]
+        lassign [device [lindex $tokens 0]] drain - source
+        if {$first ne $drain && $first ne $source} {
+            error "[lindex $tokens 0] has no terminal $first"
+        }
+    }
+
+    # terminals and gates along the strip
+    set along $start
+    set terminals {}
+    set gates {}
+    for {set i 0} {$i <= $last} {incr i} {
+        set term [lindex $terms $i]
+        set spec [lindex $term 0]
+        set extra [expr {[llength $term] > 1 ? [lindex $term 1] : 0.0}]
+        set before [expr {$i > 0 ? [lindex [device [lindex $tokens [expr {$i - 1}]]] 5] : ""}]
+        set after  [expr {$i < $last ? [lindex [device [lindex $tokens $i]] 5] : ""}]
+        set widths [lsearch -all -inline -not -exact [list $before $after] ""]
+        set narrow [tcl::mathfunc::min {*}$widths]
+        set wide   [tcl::mathfunc::max {*}$widths]
+
+        if {$spec eq "~"} {
+            if {$i == 0 || $i == $last} { error "a chain cannot end on a junction" }
+            set length [expr {$junction + $extra}]
+            lappend terminals [list [lindex $nets $i] [expr {$along + $length / 2.0}]]
+        } else {
+            set low_side  [expr {$i == 0 ? $end_enclosure : $contact_gap}]
+            set high_side [expr {$i == $last ? $end_enclosure : $contact_gap}]
+            set length [expr {$low_side + 0.17 + $high_side + $extra}]
+            if {$wide > $narrow} {
+                set length [expr {max($length, 0.325 + $extra)}]
+            }
+            set centre [expr {$along + $length / 2.0}]
+            if {$i == 0} { set centre [expr {$along + $low_side + 0.085}] }
+            if {$i == $last} { set centre [expr {$along + $length - $high_side - 0.085}] }
+            set low  [expr {$middle - $narrow / 2.0 + 0.06}]
+            set high [expr {$middle + $narrow / 2.0 - 0.06}]
+            orect $orient $diffc [expr {$centre - 0.085}] $low [expr {$centre + 0.085}] $high
+            # li covers the contact by 0.08 along the strip where no contact
+            # is next to it, otherwise across
+            set lonely 1
+            foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+                if {$j >= 0 && $j <= $last && [lindex [lindex $terms $j] 0] ne "~"} { set lonely 0 }
+            }
+            if {$lonely} {
+                orect $orient locali [expr {$centre - 0.165}] $low [expr {$centre + 0.165}] $high
+            } else {
+                orect $orient locali [expr {$centre - 0.085}] [expr {$low - 0.08}] \
+                    [expr {$centre + 0.085}] [expr {$high + 0.08}]
+            }
+            lappend terminals [list [lindex $nets $i] $centre $low $high]
+        }
+
+        # diffusion of the terminal
+        set end [expr {$along + $length}]
+        orect $orient $diff $along [expr {$middle - $narrow / 2.0}] $end [expr {$middle + $narrow / 2.0}]
+        if {$wide > $narrow} {
+            if {$before eq $wide} {
+                set a1 $along
+                set a2 [expr {$end - 0.075}]
+            } else {
+                set a1 [expr {$along + 0.075}]
+                set a2 $end
+            }
+            orect $orient $diff $a1 [expr {$middle - $wide / 2.0}] $a2 [expr {$middle + $wide / 2.0}]
+        }
+        set along $end
+
+        # the gate that follows
+        if {$i == $last} { break }
+        set token [lindex $tokens $i]
+        lassign [device $token] - gate - - - width length
+        set a2 [expr {$along + $length}]
+        orect $orient $diff $along [expr {$middle - $width / 2.0}] $a2 [expr {$middle + $width / 2.0}]
+        orect $orient poly $along [expr {$middle - $width / 2.0 - 0.13}] $a2 [expr {$middle + $width / 2.0 + 0.13}]
+        lappend gates [list $gate [expr {$along + $length / 2.0}] $length $width]
+        if {!$measuring} { count_placed $token }
+        set along $a2
+    }
+    return [list $terminals $gates $along]
 }
 
-proc track {left right y} {
-    if {$right - $left < 0.40} { set right [expr {$left + 0.40}] }
-    rect metal1 $left [expr {$y - 0.115}] $right [expr {$y + 0.115}]
+# A chain centred on "centre" along its length
+proc centred_chain {kind orient centre middle items} {
+    global measuring
+    set measuring 1
+    set length [lindex [chain $kind $orient 0.0 $middle $items] 2]
+    set measuring 0
+    return [chain $kind $orient [expr {$centre - $length / 2.0}] $middle $items]
 }
 
-# Route a row's channel, one metal1 track a slot from the top. A slot names
-# a net. In a plain row it is one track of that net, joined to the net's
-# metal2 line if it has one. In a mirrored row a slot is shared: the net's
-# pins left of the centre line and its partner's pins right of it, each
-# half joined to the line on its own side, so that the halves are mirror
-# images. Nets with no partner (supplies, SE, tail) take the whole slot.
-# The latch units are a palindrome rather than a mirror image, so in a full
-# row each net takes its own track across the row, joined to its lines on
-# both sides. "shield" is a track of the row's supply, and supply tracks run
-# the full row. straps lists pairs whose two lines per net are joined below
-# the slots.
-proc route_channel {mode kind pins y0 low high order bus_nets straps} {
-    global track_pitch first_track centre partner pair_a pair_b
-    set supply [expr {$kind eq "n" ? "VSS" : "VDD"}]
-    set slots {}
-    foreach net $order {
-        lappend slots [expr {$net eq "shield" ? $supply : $net}]
-    }
-    foreach pin $pins {
-        set net [lindex $pin 0]
-        set listed [expr {[lsearch -exact $slots $net] >= 0}]
-        if {!$listed && $mode eq "mirror" && [info exists partner($net)]} {
-            set listed [expr {[lsearch -exact $slots $partner($net)] >= 0}]
-        }
-        if {!$listed} { error "net $net of a row has no slot" }
-    }
+# Poly contact beyond one edge of a gate's diffusion (side 1 high, -1 low);
+# reach is the distance of the contact's centre from that edge. The li pad
+# runs along the gate, or across it where "flat" is set. Returns the
+# contact's centre {x y}.
+proc gate_pad {kind orient middle gate side {reach 0.0} {flat 0}} {
+    lassign $gate net along length width
+    set least [expr {0.085 + ($kind eq "p" ? 0.235 : 0.19)}]
+    set reach [expr {max($reach, $least)}]
+    set edge [expr {$middle + $side * $width / 2.0}]
+    set centre [expr {$edge + $side * $reach}]
+    set half [expr {max($length, 0.27) / 2.0}]
+    orect $orient poly [expr {$along - $length / 2.0}] $edge \
+        [expr {$along + $length / 2.0}] [expr {$centre + $side * 0.165}]
+    orect $orient poly [expr {$along - $half}] [expr {$centre - 0.165}] \
+        [expr {$along + $half}] [expr {$centre + 0.165}]
+    orect $orient polycont [expr {$along - 0.085}] [expr {$centre - 0.085}] \
+        [expr {$along + 0.085}] [expr {$centre + 0.085}]
+    set long [expr {$flat ? 0.085 : 0.165}]
+    set short [expr {$flat ? 0.165 : 0.085}]
+    orect $orient locali [expr {$along - $short}] [expr {$centre - $long}] \
+        [expr {$along + $short}] [expr {$centre + $long}]
+    return [oxy $orient $along $centre]
+}
 
-    set done {}
-    set index 0
-    foreach net $slots {
-        set y [expr {$y0 - $first_track - $track_pitch * $index}]
-        incr index
-        if {$mode eq "full" && [info exists partner($net)]} {
-            set xs [drop_pins $pins $net $y $y0 both]
-            foreach side {left right} {
-                set bx [side_bus $net $side]
-                via_to_bus $net $bx $y
-                lappend xs [expr {$bx - 0.015}] [expr {$bx + 0.015}]
-            }
-            track [expr {[tcl::mathfunc::min {*}$xs] - 0.145}] [expr {[tcl::mathfunc::max {*}$xs] + 0.145}] $y
-            continue
-        }
-        if {$mode ne "mirror" || ![info exists partner($net)]} {
-            set xs {}
-            if {[lsearch -exact $done $net] < 0} {
-                set xs [drop_pins $pins $net $y $y0 both]
-                lappend done $net
-            }
-            if {$net eq $supply} {
-                lappend xs $low $high
-            }
-            if {[lsearch -exact $bus_nets $net] >= 0} {
-                set bx [bus_for $net]
-                via_to_bus $net $bx $y
-                lappend xs [expr {$bx - 0.015}] [expr {$bx + 0.015}]
-            }
-            if {[llength $xs] == 0} { continue }
-            track [expr {[tcl::mathfunc::min {*}$xs] - 0.145}] [expr {[tcl::mathfunc::max {*}$xs] + 0.145}] $y
-            continue
-        }
-        foreach side {left right} name [list $net $partner($net)] {
-            set xs [drop_pins $pins $name $y $y0 $side]
-            if {[llength $xs] == 0} { continue }
-            set bx [side_bus $name $side]
-            via_to_bus $name $bx $y
-            lappend xs [expr {$bx - 0.015}] [expr {$bx + 0.015}]
-            track [expr {[tcl::mathfunc::min {*}$xs] - 0.145}] [expr {[tcl::mathfunc::max {*}$xs] + 0.145}] $y
-        }
-    }
+# look-ups in a chain's result
+proc terminal {result index} { return [lindex [lindex $result 0] $index] }
+proc gate_of {result index} { return [lindex [lindex $result 1] $index] }
 
-    # straps between the two lines of each net of a pair, shielded
-    foreach net $straps {
-        foreach name [list $net $partner($net)] {
-            set y [expr {$y0 - $first_track - $track_pitch * $index}]
-            incr index
-            set left [side_bus $name left]
-            set right [side_bus $name right]
-            via_to_bus $name $left $y
-            via_to_bus $name $right $y
-            track [expr {$left - 0.16}] [expr {$right + 0.16}] $y
-        }
-        set y [expr {$y0 - $first_track - $track_pitch * $index}]
-        incr index
-        set bx [bus_for $supply]
-        via_to_bus $supply $bx $y
-        track $low $high $y
-    }
-    return $index
+# li strip over a contact, stretched across to y (orient x) or x (orient y)
+proc contact_strap {orient term to} {
+    lassign $term net along low high
+    orect $orient locali [expr {$along - 0.085}] [expr {min($low, $to)}] \
+        [expr {$along + 0.085}] [expr {max($high, $to)}]
 }
 
 # ----------------------------------------------------------------------------
-# Column
+# Column plan
 # ----------------------------------------------------------------------------
+
+set column_width $cell_width
+set cell_x  [expr {($column_width - $cell_width) / 2.0}]
+set centre  [expr {$column_width / 2.0}]
+
+# metal2 lines of the array
+set bl_x  [expr {$cell_x + 0.4}]
+set vss_x [expr {$cell_x + 1.2}]
+set vdd_x [expr {$cell_x + 2.8}]
+set blb_x [expr {$cell_x + 3.6}]
 
 load sram_column
 units microns
 
 set ports {BL BLB PCB WEN DIN SE SAQ SAQB VDD VSS}
 
-# Rows from the bottom: {mode kind left centre right slots straps}. In a
-# mirrored row the right tokens are drawn as the mirror image of their list.
-# The sense amplifier's input units are ABBA BAAB and the latch units ABBA,
-# each row with a dummy at both ends, and the tail device is split into two
-# fingers on the centre line.
-# PCB takes the precharge row's first track, so that the stubs of BL and BLB
-# cross it alike and neither line runs beside it. Beside BLB it coupled
-# twice as much to BLB as to BL and left the pair 5 mV apart at ss.
-set rows {
-    {plain n {} {write_driver:MNWL write_driver:MNDL write_driver:MNDR write_driver:MNWR
-        write_driver:MNI} {}
-        {VSS BL BLB WEN DIN DINB nl nr} {}}
-    {plain p {} {precharge:MPBL precharge:MPBLB precharge:MPEQ write_driver:MPI} {}
-        {PCB VDD BL BLB DIN DINB} {}}
-    {mirror n {sense_amp:MNBL2 sense_amp:MNBL1} {} {sense_amp:MNBR2 sense_amp:MNBR1}
-        {VSS midb shield latb shield SAQB} {}}
-    {mirror n {dummy:sense_amp:MINL0 sense_amp:MINL0 sense_amp:MINR0 sense_amp:MINR1
-        sense_amp:MINL1}
-        {sense_amp:MTAIL/2 sense_amp:MTAIL/2}
-        {dummy:sense_amp:MINR3 sense_amp:MINR3 sense_amp:MINL3 sense_amp:MINL2
-        sense_amp:MINR2}
-        {VSS xl xr shield inl inr shield tail SE shield} {inl}}
-    {full n {dummy:sense_amp:MNL0 sense_amp:MNL0 sense_amp:MNR0} {}
-        {dummy:sense_amp:MNL1 sense_amp:MNL1 sense_amp:MNR1}
-        {VSS latb lat shield xl xr} {}}
-    {mirror p {sense_amp:MPBL2 sense_amp:MPBL1 sense_amp:MISOL sense_amp:MRXL
-        sense_amp:MRL}
-        {sense_amp:MPL sense_amp:MPR}
-        {sense_amp:MPBR2 sense_amp:MPBR1 sense_amp:MISOR sense_amp:MRXR sense_amp:MRR}
-        {VDD latb lat shield xl shield inl shield BL SE shield midb shield SAQB} {}}
+# ----------------------------------------------------------------------------
+# Write driver
+# ----------------------------------------------------------------------------
+#
+# Both pull-down stacks share one strip with VSS in the middle. WEN pads
+# sit above the strip on the WEN line, DIN and DINB pads below it.
+
+set write_base 0.0
+set write_middle [expr {$write_base + 1.0 + 1.5}]
+set write [centred_chain n x $centre $write_middle {
+    =BL write_driver:MNWL {~ 0.06} write_driver:MNDL {=VSS 0.05} write_driver:MNDR {~ 0.06}
+    write_driver:MNWR =BLB}]
+set write_top [expr {$write_middle + 1.5}]
+set write_bottom [expr {$write_middle - 1.5}]
+
+# WEN line over the two pass gates
+set wen_y [expr {$write_top + 0.275}]
+foreach index {0 3} {
+    lassign [gate_pad n x $write_middle [gate_of $write $index] 1 0.0 1] x y
+    mcon $x $y
+}
+wire metal1 0.23 [list 0.0 $wen_y $column_width $wen_y]
+
+# data gates to their metal2 lines
+foreach index {1 2} net {DINB DIN} {
+    lassign [gate_pad n x $write_middle [gate_of $write $index] -1] x y
+    mcon $x $y
+    via1 $x $y
+    set line_x($net) $x
 }
 
-# every device of the three cells is placed exactly once
-foreach key [array names devices] {
-    set placed($key) 0.0
-}
-foreach row $rows {
-    foreach token [concat {*}[lrange $row 2 4]] {
-        if {[string match dummy:* $token]} { continue }
-        set share 1.0
-        if {[string match */2 $token]} {
-            set share 0.5
-            set token [string range $token 0 end-2]
-        }
-        set key [join [split $token :] ,]
-        if {![info exists placed($key)]} { error "$token is not in the netlists" }
-        set placed($key) [expr {$placed($key) + $share}]
-    }
-}
-foreach key [array names placed] {
-    if {$placed($key) != 1.0} { error "$key is placed $placed($key) times" }
+# bit lines
+foreach index {0 4} x [list $bl_x $blb_x] {
+    set term [terminal $write $index]
+    contact_strap x $term $write_middle
+    mcon [lindex $term 1] $write_middle
+    wire metal1 0.23 [list [lindex $term 1] $write_middle $x $write_middle]
+    via1 $x $write_middle
 }
 
-# nets that need a metal2 line: ports and nets of more than one row
-set bus_nets $ports
-foreach row $rows {
-    set nets {}
-    foreach token [concat {*}[lrange $row 2 4]] {
-        lassign [device $token] drain gate source
-        foreach net [list $drain $gate $source] {
-            if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
-        }
-    }
-    foreach net $nets {
-        if {[info exists seen($net)] && [lsearch -exact $bus_nets $net] < 0} {
-            lappend bus_nets $net
-        }
-        set seen($net) 1
-    }
+# VSS up between the WEN pads to the tap row
+set write_tap_y [expr {$wen_y + 0.54}]
+set term [terminal $write 2]
+contact_strap x $term $write_tap_y
+rect psubdiff [expr {$cell_x + 0.3}] [expr {$write_tap_y - 0.2}] [expr {$cell_x + 3.7}] [expr {$write_tap_y + 0.2}]
+rect psubdiffcont [expr {$cell_x + 0.42}] [expr {$write_tap_y - 0.085}] [expr {$cell_x + 3.58}] [expr {$write_tap_y + 0.085}]
+rect locali [expr {$cell_x + 0.3}] [expr {$write_tap_y - 0.2}] [expr {$cell_x + 3.7}] [expr {$write_tap_y + 0.2}]
+rect viali [expr {$cell_x + 0.4}] [expr {$write_tap_y - 0.085}] [expr {$cell_x + 3.6}] [expr {$write_tap_y + 0.085}]
+rect metal1 0.0 [expr {$write_tap_y - 0.2}] $column_width [expr {$write_tap_y + 0.2}]
+via1 $vss_x $write_tap_y
+set rail_y(VSS) [list $write_tap_y]
+
+# ----------------------------------------------------------------------------
+# Precharge
+# ----------------------------------------------------------------------------
+#
+# VDD, BL, BLB, VDD on one strip, with the three PCB gates joined by a
+# poly bar below it. The strip is a mirror image about the centre line,
+# so PCB couples alike to BL and BLB.
+
+set pre_middle [expr {$write_tap_y + 0.2 + 0.13 + 0.18 + 1.185 + 0.7}]
+set pre [centred_chain p x $centre $pre_middle {
+    =VDD precharge:MPBL =BL precharge:MPEQ =BLB precharge:MPBLB =VDD}]
+set pre_bottom [expr {$pre_middle - 0.7}]
+set pre_top    [expr {$pre_middle + 0.7}]
+
+# PCB: gates down to a bar, one contact on the centre line
+set bar_top [expr {$pre_bottom - 0.13}]
+set first [lindex [gate_of $pre 0] 1]
+set final [lindex [gate_of $pre 2] 1]
+foreach index {0 1 2} {
+    lassign [gate_of $pre $index] - along length width
+    rect poly [expr {$along - $length / 2.0}] [expr {$bar_top - 0.15}] \
+        [expr {$along + $length / 2.0}] [expr {$pre_middle - $width / 2.0}]
+}
+rect poly [expr {$first - 0.075}] [expr {$bar_top - 0.15}] [expr {$final + 0.075}] $bar_top
+set pcb_y [expr {$pre_bottom - 0.32}]
+rect poly [expr {$centre - 0.165}] [expr {$pcb_y - 0.135}] [expr {$centre + 0.165}] $bar_top
+square polycont $centre $pcb_y 0.085
+rect locali [expr {$centre - 0.165}] [expr {$pcb_y - 0.085}] [expr {$centre + 0.165}] [expr {$pcb_y + 0.085}]
+mcon $centre $pcb_y
+wire metal1 0.23 [list 0.0 $pcb_y $column_width $pcb_y]
+
+# bit lines over the top of the strip
+set pre_bit_y [expr {$pre_top + 0.2}]
+foreach index {1 2} x [list $bl_x $blb_x] {
+    set term [terminal $pre $index]
+    contact_strap x $term $pre_bit_y
+    mcon [lindex $term 1] $pre_bit_y
+    wire metal1 0.23 [list [lindex $term 1] $pre_bit_y $x $pre_bit_y]
+    via1 $x $pre_bit_y
 }
 
-# rows and channels
-set top 0.0
-set low 0.0
-set high $cell_width
-foreach row $rows {
-    lassign $row mode kind left middle right order straps
-    set count [expr {[llength $order] + 3 * [llength $straps]}]
-    set channel [expr {$first_track + $track_pitch * ($count - 1) + 0.135}]
-    set y0 [expr {$top + 0.45 + $channel}]
-    lassign [draw_row $kind $left $middle $right $y0] pins top row_low row_high
-    set low [expr {min($low, $row_low)}]
-    set high [expr {max($high, $row_high)}]
-    route_channel $mode $kind $pins $y0 $row_low $row_high $order $bus_nets $straps
+# VDD up past them to the tap row
+set pre_tap_y [expr {$pre_bit_y + 0.5}]
+foreach index {0 3} {
+    contact_strap x [terminal $pre $index] $pre_tap_y
 }
+rect nsubdiff [expr {$cell_x + 0.3}] [expr {$pre_tap_y - 0.2}] [expr {$cell_x + 3.7}] [expr {$pre_tap_y + 0.2}]
+rect nsubdiffcont [expr {$cell_x + 0.42}] [expr {$pre_tap_y - 0.085}] [expr {$cell_x + 3.58}] [expr {$pre_tap_y + 0.085}]
+rect locali [expr {$cell_x + 0.3}] [expr {$pre_tap_y - 0.2}] [expr {$cell_x + 3.7}] [expr {$pre_tap_y + 0.2}]
+rect viali [expr {$cell_x + 0.4}] [expr {$pre_tap_y - 0.085}] [expr {$cell_x + 3.6}] [expr {$pre_tap_y + 0.085}]
+rect metal1 0.0 [expr {$pre_tap_y - 0.2}] $column_width [expr {$pre_tap_y + 0.2}]
+via1 $vdd_x $pre_tap_y
+set rail_y(VDD) [list $pre_tap_y]
+set pre_well_top [expr {$pre_tap_y + 0.2 + 0.18}]
+rect nwell 0.0 [expr {$pcb_y - 0.4}] $column_width $pre_well_top
 
 # ----------------------------------------------------------------------------
 # Array: 16 cells mirrored in pairs, rails and taps on the cell edges
 # ----------------------------------------------------------------------------
 
-set array_y [expr {$top + 1.0}]
+set array_y [expr {$pre_well_top + 0.13 + 0.2}]
 for {set k 0} {$k < 16} {incr k} {
     set y [expr {$array_y + $k * $cell_height}]
     if {$k % 2 == 0} {
-        getcell sram_column_bitcell child 0 0 parent 0 $y
+        getcell sram_column_bitcell child 0 0 parent $cell_x $y
         set word_y [expr {$y + 0.70}]
     } else {
-        getcell sram_column_bitcell v child 0 0 parent 0 [expr {$y + $cell_height}]
+        getcell sram_column_bitcell v child 0 0 parent $cell_x [expr {$y + $cell_height}]
         set word_y [expr {$y + $cell_height - 0.70}]
     }
-    rect metal1 0.0 [expr {$word_y - 0.115}] 0.30 [expr {$word_y + 0.115}]
+    rect metal1 0.0 [expr {$word_y - 0.115}] $column_width [expr {$word_y + 0.115}]
     port WL$k metal1 0.15 $word_y
 }
 
@@ -605,12 +561,13 @@ for {set b 0} {$b <= 16} {incr b} {
     } else {
         set tap nsubdiff; set tapc nsubdiffcont; set net VDD
     }
-    rect $tap 0.3 [expr {$y - 0.2}] 3.7 [expr {$y + 0.2}]
-    rect $tapc 0.42 [expr {$y - 0.085}] 3.58 [expr {$y + 0.085}]
-    rect locali 0.3 [expr {$y - 0.2}] 3.7 [expr {$y + 0.2}]
-    rect viali 0.4 [expr {$y - 0.085}] 3.6 [expr {$y + 0.085}]
-    rect metal1 0.0 [expr {$y - 0.2}] $cell_width [expr {$y + 0.2}]
-    via_to_bus $net $bus_x($net) $y
+    rect $tap [expr {$cell_x + 0.3}] [expr {$y - 0.2}] [expr {$cell_x + 3.7}] [expr {$y + 0.2}]
+    rect $tapc [expr {$cell_x + 0.42}] [expr {$y - 0.085}] [expr {$cell_x + 3.58}] [expr {$y + 0.085}]
+    rect locali [expr {$cell_x + 0.3}] [expr {$y - 0.2}] [expr {$cell_x + 3.7}] [expr {$y + 0.2}]
+    rect viali [expr {$cell_x + 0.4}] [expr {$y - 0.085}] [expr {$cell_x + 3.6}] [expr {$y + 0.085}]
+    rect metal1 0.0 [expr {$y - 0.2}] $column_width [expr {$y + 0.2}]
+    if {$net eq "VSS"} { via1 $vss_x $y } else { via1 $vdd_x $y }
+    lappend rail_y($net) $y
 }
 set array_top [expr {$array_y + 16 * $cell_height}]
 
@@ -618,41 +575,14 @@ set array_top [expr {$array_y + 16 * $cell_height}]
 # Metal2 lines and port labels
 # ----------------------------------------------------------------------------
 
-# A line runs between its lowest and highest via, as long as its mirror
-# image. Bit lines run on into the array and ports down to the lower edge.
 set port_y 0.1
-foreach x [array names bus_vias] {
-    set net [lindex [lindex $bus_vias($x) 0] 0]
-    set ys {}
-    foreach via $bus_vias($x) {
-        if {[lindex $via 0] ne $net} { error "nets $net and [lindex $via 0] share the line at x $x" }
-        lappend ys [lindex $via 1]
-    }
-    set span_low($x) [tcl::mathfunc::min {*}$ys]
-    set span_high($x) [tcl::mathfunc::max {*}$ys]
-    set line_net($x) $net
+foreach net {VSS VDD} x [list $vss_x $vdd_x] {
+    set ys $rail_y($net)
+    rect metal2 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+        [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
 }
-foreach x [array names line_net] {
-    set net $line_net($x)
-    set y1 $span_low($x)
-    set y2 $span_high($x)
-    foreach mirror [array names line_net] {
-        if {abs($mirror - (2.0 * $centre - $x)) < 0.001} {
-            set y1 [expr {min($y1, $span_low($mirror))}]
-            set y2 [expr {max($y2, $span_high($mirror))}]
-        }
-    }
-    if {$net eq "BL" || $net eq "BLB"} { set y2 $array_top }
-    if {[lsearch -exact $ports $net] >= 0} { set y1 $port_y }
-    rect metal2 [expr {$x - 0.15}] [expr {$y1 - 0.2}] [expr {$x + 0.15}] [expr {$y2 + 0.2}]
-}
-foreach net $ports {
-    set lines {}
-    foreach x [array names line_net] {
-        if {$line_net($x) eq $net} { lappend lines $x }
-    }
-    if {[llength $lines] != 1} { error "port $net has [llength $lines] metal2 lines" }
-    port $net metal2 [lindex $lines 0] $port_y
+foreach x [list $bl_x $blb_x] {
+    rect metal2 [expr {$x - 0.15}] [expr {$write_middle - 0.2}] [expr {$x + 0.15}] $array_top
 }
 
 # ----------------------------------------------------------------------------
@@ -663,5 +593,5 @@ select top cell
 box values 0 0 0 0
 save sram_column
 gds write sram_column
-puts "sram_column: [format %.2f [expr {$high - $low}]] x [format %.2f [expr {$array_top - $port_y + 0.3}]] um"
+puts "sram_column: [format %.2f $column_width] x [format %.2f [expr {$array_top + 0.2}]] um"
 quit -noprompt
