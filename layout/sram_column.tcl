@@ -213,7 +213,8 @@ proc count_placed {token} {
 # (vertical gates) or along y (horizontal gates). Its items alternate a
 # terminal and a device token. A terminal is "c" (contact), "=NET" (contact,
 # checked against the devices' nets) or "~" (a junction with no contact),
-# optionally followed by extra length, for instance {c 0.05}. Devices are
+# optionally followed by extra length and a least length, for instance
+# {c 0.05} or {=VSS 0 0.325}. Devices are
 # centred across the strip on "middle". Where neighbours differ in width,
 # the wider diffusion stops 0.075 um short of the narrower gate.
 
@@ -298,6 +299,7 @@ proc chain {kind orient start middle items} {
         set term [lindex $terms $i]
         set spec [lindex $term 0]
         set extra [expr {[llength $term] > 1 ? [lindex $term 1] : 0.0}]
+        set least [expr {[llength $term] > 2 ? [lindex $term 2] : 0.0}]
         set before [expr {$i > 0 ? [lindex [device [lindex $tokens [expr {$i - 1}]]] 5] : ""}]
         set after  [expr {$i < $last ? [lindex [device [lindex $tokens $i]] 5] : ""}]
         set widths [lsearch -all -inline -not -exact [list $before $after] ""]
@@ -315,6 +317,7 @@ proc chain {kind orient start middle items} {
             if {$wide > $narrow} {
                 set length [expr {max($length, 0.325 + $extra)}]
             }
+            set length [expr {max($length, $least)}]
             set centre [expr {$along + $length / 2.0}]
             if {$i == 0} { set centre [expr {$along + $low_side + 0.085}] }
             if {$i == $last} { set centre [expr {$along + $length - $high_side - 0.085}] }
@@ -376,19 +379,32 @@ proc centred_chain {kind orient centre middle items} {
 
 # Poly contact beyond one edge of a gate's diffusion (side 1 high, -1 low);
 # reach is the distance of the contact's centre from that edge. The li pad
-# runs along the gate, or across it where "flat" is set. Returns the
-# contact's centre {x y}.
-proc gate_pad {kind orient middle gate side {reach 0.0} {flat 0}} {
+# runs along the gate, or across it where "flat" is set. A shift moves the
+# contact along the strip on a poly jog. Returns the contact's centre {x y}.
+proc gate_pad {kind orient middle gate side {reach 0.0} {flat 0} {shift 0.0}} {
     lassign $gate net along length width
     set least [expr {0.085 + ($kind eq "p" ? 0.235 : 0.19)}]
     set reach [expr {max($reach, $least)}]
     set edge [expr {$middle + $side * $width / 2.0}]
     set centre [expr {$edge + $side * $reach}]
     set half [expr {max($length, 0.27) / 2.0}]
+    set stalk_end [expr {$shift == 0.0 ? $centre + $side * 0.165 : $centre + $side * 0.075}]
     orect $orient poly [expr {$along - $length / 2.0}] $edge \
-        [expr {$along + $length / 2.0}] [expr {$centre + $side * 0.165}]
-    orect $orient poly [expr {$along - $half}] [expr {$centre - 0.165}] \
-        [expr {$along + $half}] [expr {$centre + 0.165}]
+        [expr {$along + $length / 2.0}] $stalk_end
+    set low  [expr {$along - $half}]
+    set high [expr {$along + $half}]
+    if {$shift != 0.0} {
+        orect $orient poly [expr {min($along, $along + $shift) - $length / 2.0}] [expr {$centre - 0.075}] \
+            [expr {max($along, $along + $shift) + $length / 2.0}] [expr {$centre + 0.075}]
+        set low  [expr {min($along + $shift - 0.135, $along - $length / 2.0)}]
+        set high [expr {max($along + $shift + 0.135, $along + $length / 2.0)}]
+        if {abs($shift) > 0.345 + $length / 2.0} {
+            set low  [expr {$along + $shift - 0.135}]
+            set high [expr {$along + $shift + 0.135}]
+        }
+        set along [expr {$along + $shift}]
+    }
+    orect $orient poly $low [expr {$centre - 0.165}] $high [expr {$centre + 0.165}]
     orect $orient polycont [expr {$along - 0.085}] [expr {$centre - 0.085}] \
         [expr {$along + 0.085}] [expr {$centre + 0.085}]
     set long [expr {$flat ? 0.085 : 0.165}]
@@ -396,6 +412,15 @@ proc gate_pad {kind orient middle gate side {reach 0.0} {flat 0}} {
     orect $orient locali [expr {$along - $short}] [expr {$centre - $long}] \
         [expr {$along + $short}] [expr {$centre + $long}]
     return [oxy $orient $along $centre]
+}
+
+# Tap row from x1 to x2 on y, p (VSS) or n (VDD), with li along it
+proc tap_row {kind y x1 x2} {
+    set tap  [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]
+    set tapc [expr {$kind eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
+    rect $tap $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
+    rect $tapc [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect locali [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
 }
 
 # look-ups in a chain's result
@@ -423,6 +448,10 @@ set vss_x [expr {$cell_x + 1.2}]
 set vdd_x [expr {$cell_x + 2.8}]
 set blb_x [expr {$cell_x + 3.6}]
 
+# metal2 supply lines of the periphery, clear of the latch lines' vias
+set vss_line [expr {$cell_x + 0.85}]
+set vdd_line [expr {$cell_x + 3.15}]
+
 load sram_column
 units microns
 
@@ -432,53 +461,375 @@ set ports {BL BLB PCB WEN DIN SE SAQ SAQB VDD VSS}
 # Write driver
 # ----------------------------------------------------------------------------
 #
-# Both pull-down stacks share one strip with VSS in the middle. WEN pads
-# sit above the strip on the WEN line, DIN and DINB pads below it.
+# Both pull-down stacks share one strip with VSS in the middle, at the
+# lower edge. WEN pads sit below the strip on the WEN line, DIN and DINB
+# pads above it.
 
-set write_base 0.0
-set write_middle [expr {$write_base + 1.0 + 1.5}]
+set bottom_tap_y 0.2
+rect psubdiff [expr {$cell_x + 0.3}] 0.0 [expr {$cell_x + 3.7}] 0.4
+rect psubdiffcont [expr {$cell_x + 0.42}] 0.115 [expr {$cell_x + 3.58}] 0.285
+rect locali [expr {$cell_x + 0.3}] 0.0 [expr {$cell_x + 3.7}] 0.4
+rect viali [expr {$cell_x + 0.4}] 0.115 [expr {$cell_x + 3.6}] 0.285
+rect metal1 0.0 0.0 $column_width 0.4
+via1 $vss_line $bottom_tap_y
+lappend line_ys(VSS) $bottom_tap_y
+
+set wen_y [expr {$bottom_tap_y + 0.54}]
+set write_width [lindex [device write_driver:MNWL] 5]
+set write_middle [expr {$wen_y + 0.275 + $write_width / 2.0}]
 set write [centred_chain n x $centre $write_middle {
     =BL write_driver:MNWL {~ 0.06} write_driver:MNDL {=VSS 0.05} write_driver:MNDR {~ 0.06}
     write_driver:MNWR =BLB}]
-set write_top [expr {$write_middle + 1.5}]
-set write_bottom [expr {$write_middle - 1.5}]
+set write_top [expr {$write_middle + $write_width / 2.0}]
 
-# WEN line over the two pass gates
-set wen_y [expr {$write_top + 0.275}]
+# WEN line under the two pass gates
 foreach index {0 3} {
-    lassign [gate_pad n x $write_middle [gate_of $write $index] 1 0.0 1] x y
+    lassign [gate_pad n x $write_middle [gate_of $write $index] -1 0.0 1] x y
     mcon $x $y
 }
 wire metal1 0.23 [list 0.0 $wen_y $column_width $wen_y]
+port WEN metal1 0.15 $wen_y
 
-# data gates to their metal2 lines
+# data gates, joined to their metal2 lines once these are placed
 foreach index {1 2} net {DINB DIN} {
-    lassign [gate_pad n x $write_middle [gate_of $write $index] -1] x y
-    mcon $x $y
-    via1 $x $y
-    set line_x($net) $x
+    set write_pad($net) [gate_pad n x $write_middle [gate_of $write $index] 1]
+    mcon {*}$write_pad($net)
 }
 
 # bit lines
 foreach index {0 4} x [list $bl_x $blb_x] {
     set term [terminal $write $index]
-    contact_strap x $term $write_middle
     mcon [lindex $term 1] $write_middle
-    wire metal1 0.23 [list [lindex $term 1] $write_middle $x $write_middle]
+    wire metal1 0.32 [list [lindex $term 1] $write_middle $x $write_middle]
     via1 $x $write_middle
 }
+set bit_bottom $write_middle
 
-# VSS up between the WEN pads to the tap row
-set write_tap_y [expr {$wen_y + 0.54}]
-set term [terminal $write 2]
-contact_strap x $term $write_tap_y
-rect psubdiff [expr {$cell_x + 0.3}] [expr {$write_tap_y - 0.2}] [expr {$cell_x + 3.7}] [expr {$write_tap_y + 0.2}]
-rect psubdiffcont [expr {$cell_x + 0.42}] [expr {$write_tap_y - 0.085}] [expr {$cell_x + 3.58}] [expr {$write_tap_y + 0.085}]
-rect locali [expr {$cell_x + 0.3}] [expr {$write_tap_y - 0.2}] [expr {$cell_x + 3.7}] [expr {$write_tap_y + 0.2}]
-rect viali [expr {$cell_x + 0.4}] [expr {$write_tap_y - 0.085}] [expr {$cell_x + 3.6}] [expr {$write_tap_y + 0.085}]
-rect metal1 0.0 [expr {$write_tap_y - 0.2}] $column_width [expr {$write_tap_y + 0.2}]
-via1 $vss_x $write_tap_y
-set rail_y(VSS) [list $write_tap_y]
+# VSS down between the WEN pads to the tap row
+contact_strap x [terminal $write 2] $bottom_tap_y
+
+# ----------------------------------------------------------------------------
+# Output buffers and the data inverter
+# ----------------------------------------------------------------------------
+#
+# Three strips, each an n row under a p row with shared gates: the SAQB
+# buffer, the DIN inverter and the SAQ buffer, mirrored. The second stage's
+# gate contact sits between the rows, the first stage's above them.
+
+set pad_y [expr {$write_top + 0.275}]
+set buffer_tap_y [expr {$pad_y + 0.47}]
+tap_row p $buffer_tap_y [expr {$cell_x + 0.3}] [expr {$cell_x + 3.7}]
+mcon $vss_line $buffer_tap_y
+via1 $vss_line $buffer_tap_y
+lappend line_ys(VSS) $buffer_tap_y
+
+set n_width 0.0
+set p_width 0.0
+foreach name {MNBL1 MNBL2 MNBR1 MNBR2} {
+    set n_width [expr {max($n_width, [lindex [device sense_amp:$name] 5])}]
+}
+foreach name {MPBL1 MPBL2 MPBR1 MPBR2} {
+    set p_width [expr {max($p_width, [lindex [device sense_amp:$name] 5])}]
+}
+set n_width [expr {max($n_width, [lindex [device write_driver:MNI] 5])}]
+set p_width [expr {max($p_width, [lindex [device write_driver:MPI] 5])}]
+set n_middle [expr {$buffer_tap_y + 0.145 + 0.3 + $n_width / 2.0}]
+set p_middle [expr {$n_middle + $n_width / 2.0 + 0.6 + $p_width / 2.0}]
+set gap_y [expr {$n_middle + $n_width / 2.0 + 0.275}]
+
+set strips {
+    {=midb sense_amp:MNBL1 {=VSS 0 0.325} sense_amp:MNBL2 =SAQB}
+    {=midb sense_amp:MPBL1 {=VDD 0 0.325} sense_amp:MPBL2 =SAQB}
+    {=DINB write_driver:MNI =VSS}
+    {=DINB write_driver:MPI =VDD}
+    {=SAQ sense_amp:MNBR2 {=VSS 0 0.325} sense_amp:MNBR1 =mid}
+    {=SAQ sense_amp:MPBR2 {=VDD 0 0.325} sense_amp:MPBR1 =mid}
+}
+set measuring 1
+set buffer_length [lindex [chain n x 0.0 $n_middle [lindex $strips 0]] 2]
+set inverter_length [lindex [chain n x 0.0 $n_middle [lindex $strips 2]] 2]
+set measuring 0
+set side_start [expr {$centre - $buffer_length - 0.27 - $inverter_length / 2.0}]
+set inverter_start [expr {$centre - $inverter_length / 2.0}]
+set starts [list $side_start $inverter_start [expr {$centre + $inverter_length / 2.0 + 0.27}]]
+
+foreach start $starts {n_items p_items} $strips {
+    lappend buffer_rows [list [chain n x $start $n_middle $n_items] [chain p x $start $p_middle $p_items]]
+}
+
+# buffer strips: drains of the first stage joined through the gap, the
+# second stage's gate contact beside them, the output on metal2
+set first_pad_y [expr {$p_middle + $p_width / 2.0 + 0.32 + 0.03}]
+foreach index {0 2} first_net {latb lat} inner_net {midb mid} out_net {SAQB SAQ} {
+    lassign [lindex $buffer_rows $index] n_row p_row
+    set outer [expr {$index == 0 ? 0 : 2}]
+    set output [expr {$index == 0 ? 2 : 0}]
+    set first_gate [expr {$index == 0 ? 0 : 1}]
+    set second_gate [expr {$index == 0 ? 1 : 0}]
+
+    set inner_x [lindex [terminal $n_row $outer] 1]
+    contact_strap x [terminal $n_row $outer] $gap_y
+    contact_strap x [terminal $p_row $outer] $gap_y
+    set reach [expr {$gap_y - $n_middle - [lindex [gate_of $n_row $second_gate] 3] / 2.0}]
+    lassign [gate_pad n x $n_middle [gate_of $n_row $second_gate] 1 $reach 1] x y
+    set p_gate [gate_of $p_row $second_gate]
+    rect poly [expr {$x - [lindex $p_gate 2] / 2.0}] $y [expr {$x + [lindex $p_gate 2] / 2.0}] \
+        [expr {$p_middle - [lindex $p_gate 3] / 2.0}]
+    wire locali 0.17 [list $inner_x $gap_y $x $gap_y]
+
+    # first stage: gate poly through the gap, contact above the p row
+    lassign [gate_of $n_row $first_gate] - along length
+    rect poly [expr {$along - $length / 2.0}] $n_middle [expr {$along + $length / 2.0}] $p_middle
+    set shift [expr {$inner_x - $along}]
+    set reach [expr {$first_pad_y - $p_middle - [lindex [gate_of $p_row $first_gate] 3] / 2.0}]
+    set first_pad($first_net) [gate_pad p x $p_middle [gate_of $p_row $first_gate] 1 $reach 1 $shift]
+    mcon {*}$first_pad($first_net)
+
+    # output to its metal2 line
+    set out_x [lindex [terminal $n_row $output] 1]
+    foreach row [list $n_row $p_row] middle [list $n_middle $p_middle] {
+        mcon $out_x $middle
+        via1 $out_x $middle
+    }
+    set line_x($out_net) $out_x
+    set line_ys($out_net) [list $n_middle $p_middle]
+
+    # supplies to the tap rows
+    contact_strap x [terminal $n_row 1] $buffer_tap_y
+}
+
+# data inverter: DIN contact jogged beside the gate into the gap
+lassign [lindex $buffer_rows 1] n_row p_row
+set dinb_x [lindex [terminal $n_row 0] 1]
+contact_strap x [terminal $n_row 0] $gap_y
+contact_strap x [terminal $p_row 0] $gap_y
+contact_strap x [terminal $n_row 1] $buffer_tap_y
+lassign [gate_of $n_row 0] - along length
+rect poly [expr {$along - $length / 2.0}] $n_middle [expr {$along + $length / 2.0}] $p_middle
+set din_x [lindex [terminal $n_row 1] 1]
+set reach [expr {$gap_y - $n_middle - [lindex [gate_of $n_row 0] 3] / 2.0}]
+set din_pad [gate_pad n x $n_middle [gate_of $n_row 0] 1 $reach 0 [expr {$din_x - $along}]]
+mcon {*}$din_pad
+via1 {*}$din_pad
+set line_x(DIN) $din_x
+set line_ys(DIN) [list [lindex $din_pad 1]]
+mcon $dinb_x $n_middle
+via1 $dinb_x $n_middle
+set line_x(DINB) $dinb_x
+set line_ys(DINB) [list $n_middle]
+
+# write pads onto the data lines, the DINB via above the DIN via
+foreach net {DINB DIN} rise {0.46 0.0} {
+    lassign $write_pad($net) x y
+    set y_via [expr {$y + $rise}]
+    wire metal1 0.29 [list $x $y $x $y_via $line_x($net) $y_via]
+    via1 $line_x($net) $y_via
+    lappend line_ys($net) $y_via
+}
+
+# ----------------------------------------------------------------------------
+# Sense-amplifier pmos: latch pair and reset pair
+# ----------------------------------------------------------------------------
+
+set latch_width [lindex [device sense_amp:MPL] 5]
+set reset_width [lindex [device sense_amp:MRL] 5]
+set well_bottom [expr {$n_middle + $n_width / 2.0 + 0.34}]
+
+set tap_b_y [expr {$first_pad_y + 0.45}]
+tap_row n $tap_b_y [expr {$cell_x + 0.3}] [expr {$cell_x + 3.7}]
+mcon $vdd_line $tap_b_y
+via1 $vdd_line $tap_b_y
+lappend line_ys(VDD) $tap_b_y
+foreach index {0 1 2} {
+    lassign [lindex $buffer_rows $index] n_row p_row
+    set supply [expr {$index == 1 ? 1 : 1}]
+    contact_strap x [terminal $p_row $supply] $tap_b_y
+}
+
+# latch pair: gate contacts jogged over the far drains, crossed on metal1
+set cross_low_y [expr {$tap_b_y + 0.42}]
+set latch_middle [expr {$cross_low_y + 0.32 + $latch_width / 2.0}]
+set latch [centred_chain p x $centre $latch_middle {
+    =latb sense_amp:MPL {=VDD 0.2} sense_amp:MPR =lat}]
+contact_strap x [terminal $latch 1] $tap_b_y
+set latb_x [lindex [terminal $latch 0] 1]
+set lat_x  [lindex [terminal $latch 2] 1]
+set cross_high_y [expr {$latch_middle + $latch_width / 2.0 + 0.32}]
+set mpl_pad [gate_pad p x $latch_middle [gate_of $latch 0] 1 0.0 1 [expr {$latb_x + 0.11 - [lindex [gate_of $latch 0] 1]}]]
+set mpr_pad [gate_pad p x $latch_middle [gate_of $latch 1] -1 0.0 1 [expr {$lat_x - 0.11 - [lindex [gate_of $latch 1] 1]}]]
+mcon {*}$mpl_pad
+mcon {*}$mpr_pad
+
+# reset pair: SE gates joined under the strip, VDD up to the tap row
+set reset_bottom [expr {$cross_high_y + 0.93}]
+set reset_middle [expr {$reset_bottom + $reset_width / 2.0}]
+set reset [centred_chain p x $centre $reset_middle {
+    =latb sense_amp:MRL =VDD sense_amp:MRR =lat}]
+set se_pad_y [expr {$reset_bottom - 0.415}]
+set left [lindex [gate_of $reset 0] 1]
+set right [lindex [gate_of $reset 1] 1]
+set bridge_y [expr {$reset_bottom - 0.13 - 0.075}]
+foreach index {0 1} {
+    lassign [gate_of $reset $index] - along length width
+    rect poly [expr {$along - $length / 2.0}] [expr {$bridge_y - 0.075}] [expr {$along + $length / 2.0}] $reset_middle
+}
+rect poly [expr {$left - 0.075}] [expr {$bridge_y - 0.075}] [expr {$right + 0.075}] [expr {$bridge_y + 0.075}]
+rect poly [expr {$centre - 0.165}] [expr {$se_pad_y - 0.135}] [expr {$centre + 0.165}] [expr {$bridge_y + 0.075}]
+square polycont $centre $se_pad_y 0.085
+rect locali [expr {$centre - 0.085}] [expr {$se_pad_y - 0.165}] [expr {$centre + 0.085}] [expr {$se_pad_y + 0.165}]
+mcon $centre $se_pad_y
+via1 $centre $se_pad_y
+set line_ys(SE) [list $se_pad_y]
+
+set tap_a_y [expr {$reset_middle + $reset_width / 2.0 + 0.415}]
+tap_row n $tap_a_y [expr {$cell_x + 0.3}] [expr {$cell_x + 3.7}]
+mcon $vdd_line $tap_a_y
+via1 $vdd_line $tap_a_y
+lappend line_ys(VDD) $tap_a_y
+contact_strap x [terminal $reset 1] $tap_a_y
+set well_top [expr {$tap_a_y + 0.145 + 0.18}]
+rect nwell 0.0 $well_bottom $column_width $well_top
+
+# ----------------------------------------------------------------------------
+# Sense-amplifier nmos: input and latch units in one common-centroid stack
+# ----------------------------------------------------------------------------
+#
+# Each group of two units a side is ABBA along the stack, latch unit and
+# input unit in series: latb MNL xl MINL tail MINR xr MNR lat MNR xr MINR
+# tail MINL xl MNL latb. Input gates take BL on the left and BLB on the
+# right, and each latch gate is contacted on the side of its net's line.
+# The diffusion nets run on metal1 lines over the stack, mirrored about the
+# centre line and all of one length.
+
+set inputs {}
+set latches {}
+foreach key [lsort -dictionary [array names devices sense_amp,MINL*]] {
+    lappend inputs [string range $key [string length "sense_amp,MINL"] end]
+}
+foreach key [lsort -dictionary [array names devices sense_amp,MNL*]] {
+    lappend latches [string range $key [string length "sense_amp,MNL"] end]
+}
+if {[llength $inputs] % 2 != 0 || $inputs ne $latches} {
+    error "sense_amp: input units {$inputs} and latch units {$latches} do not pair in groups of two"
+}
+set items {=latb}
+foreach {a b} $inputs {
+    lappend items sense_amp:MNL$a =xl sense_amp:MINL$a =tail sense_amp:MINR$a =xr \
+        sense_amp:MNR$a =lat sense_amp:MNR$b =xr sense_amp:MINR$b =tail sense_amp:MINL$b \
+        =xl sense_amp:MNL$b =latb
+}
+
+set unit_length [lindex [device sense_amp:MNL[lindex $inputs 0]] 6]
+set stack_width [lindex [device sense_amp:MNL[lindex $inputs 0]] 5]
+set tap_c_y [expr {$well_top + 0.13 + 0.145}]
+tap_row p $tap_c_y [expr {$cell_x + 0.3}] [expr {$cell_x + 3.7}]
+mcon $vss_line $tap_c_y
+via1 $vss_line $tap_c_y
+lappend line_ys(VSS) $tap_c_y
+set low_dummy_y [expr {$tap_c_y + 0.47}]
+set stack_start [expr {$low_dummy_y + $unit_length / 2.0 + 0.075}]
+set stack [chain n y $stack_start $centre $items]
+set stack_end [lindex $stack 2]
+set high_dummy_y [expr {$stack_end + 0.075 + $unit_length / 2.0}]
+set tap_d_y [expr {$high_dummy_y + 0.47}]
+tap_row p $tap_d_y [expr {$cell_x + 0.3}] [expr {$cell_x + 3.7}]
+mcon $vss_line $tap_d_y
+via1 $vss_line $tap_d_y
+lappend line_ys(VSS) $tap_d_y
+
+# dummy gates at both ends, tied to the tap rows beside them
+foreach y [list $low_dummy_y $high_dummy_y] tap_y [list $tap_c_y $tap_d_y] {
+    set gate [list VSS $y $unit_length $stack_width]
+    rect poly [expr {$centre - $stack_width / 2.0 - 0.13}] [expr {$y - $unit_length / 2.0}] \
+        [expr {$centre + $stack_width / 2.0}] [expr {$y + $unit_length / 2.0}]
+    lassign [gate_pad n y $centre $gate -1] x y_pad
+    wire locali 0.17 [list $x $y_pad $x $tap_y]
+}
+
+# metal1 lines over the stack
+set stack_lines {latb -0.78 xl -0.39 tail 0.0 xr 0.39 lat 0.78}
+foreach {net offset} $stack_lines {
+    set stack_x($net) [expr {$centre + $offset}]
+}
+set span(latb) {}
+set span(xl) {}
+set span(tail) {}
+foreach term [lindex $stack 0] {
+    lassign $term net along
+    mcon $stack_x($net) $along
+    lappend span($net) $along
+}
+set x_low  [tcl::mathfunc::min {*}$span(xl)]
+set x_high [tcl::mathfunc::max {*}$span(xl)]
+foreach net {xl xr} {
+    wire metal1 0.14 [list $stack_x($net) $x_low $stack_x($net) $x_high]
+}
+
+# gates: inputs to the bit lines, latch gates to their lines
+foreach gate [lindex $stack 1] {
+    lassign $gate net
+    switch -- $net {
+        BL   { set side -1; set line $bl_x }
+        BLB  { set side 1;  set line $blb_x }
+        lat  { set side 1;  set line $stack_x(lat) }
+        latb { set side -1; set line $stack_x(latb) }
+    }
+    set reach [expr {($stack_width - [lindex $gate 3]) / 2.0 + 0.275}]
+    lassign [gate_pad n y $centre $gate $side $reach 1] x y
+    mcon $x $y
+    wire metal1 0.29 [list $x $y $line $y]
+    if {$net eq "BL" || $net eq "BLB"} {
+        via1 $line $y
+    }
+}
+
+# latch lines down to the pmos and the buffers, both of one length
+set latch_top [tcl::mathfunc::max {*}$span(latb)]
+foreach net {latb lat} {
+    wire metal1 0.14 [list $stack_x($net) [lindex $first_pad($net) 1] $stack_x($net) $latch_top]
+    lassign $first_pad($net) x y
+    wire metal1 0.29 [list $x $y $stack_x($net) $y]
+}
+foreach row [list $latch $reset] middle [list $latch_middle $reset_middle] {
+    foreach index {0 2} net {latb lat} {
+        set x [lindex [terminal $row $index] 1]
+        mcon $x $middle
+        wire metal1 0.29 [list $x $middle $stack_x($net) $middle]
+    }
+}
+foreach pad [list $mpl_pad $mpr_pad] net {lat latb} {
+    lassign $pad x y
+    wire metal1 0.29 [list $x $y $stack_x($net) $y]
+}
+
+# ----------------------------------------------------------------------------
+# Tail device and the SE line
+# ----------------------------------------------------------------------------
+#
+# SE contacts on both ends of the tail gate keep its coupling to BL and BLB
+# alike.
+
+set tail_start [expr {$tap_d_y + 0.145 + 0.3}]
+set tail [chain n y $tail_start $centre {=VSS sense_amp:MTAIL =tail}]
+set tail_end [lindex $tail 2]
+lassign [terminal $tail 0] - y x1 x2
+rect locali [expr {$x1 - 0.08}] $tap_d_y [expr {$x2 + 0.08}] $y
+lassign [terminal $tail 1] - tail_row_y
+mcon $centre $tail_row_y
+set tail_low [tcl::mathfunc::min {*}$span(tail)]
+wire metal1 0.14 [list $centre $tail_low $centre $tail_row_y]
+
+set se_y [expr {$tail_end + 0.33}]
+foreach side {-1 1} {
+    lassign [gate_pad n y $centre [gate_of $tail 0] $side 0.0 1] x y
+    mcon $x $y
+    wire metal1 0.29 [list $x $y $x $se_y]
+}
+wire metal1 0.23 [list 0.0 $se_y $column_width $se_y]
+port SE metal1 0.15 $se_y
+via1 $centre $se_y
+lappend line_ys(SE) $se_y
+set line_x(SE) $centre
 
 # ----------------------------------------------------------------------------
 # Precharge
@@ -488,11 +839,13 @@ set rail_y(VSS) [list $write_tap_y]
 # poly bar below it. The strip is a mirror image about the centre line,
 # so PCB couples alike to BL and BLB.
 
-set pre_middle [expr {$write_tap_y + 0.2 + 0.13 + 0.18 + 1.185 + 0.7}]
+set pcb_y [expr {$se_y + 0.445}]
+set pre_width [lindex [device precharge:MPBL] 5]
+set pre_middle [expr {$pcb_y + 0.32 + $pre_width / 2.0}]
 set pre [centred_chain p x $centre $pre_middle {
     =VDD precharge:MPBL =BL precharge:MPEQ =BLB precharge:MPBLB =VDD}]
-set pre_bottom [expr {$pre_middle - 0.7}]
-set pre_top    [expr {$pre_middle + 0.7}]
+set pre_bottom [expr {$pre_middle - $pre_width / 2.0}]
+set pre_top    [expr {$pre_middle + $pre_width / 2.0}]
 
 # PCB: gates down to a bar, one contact on the centre line
 set bar_top [expr {$pre_bottom - 0.13}]
@@ -504,12 +857,12 @@ foreach index {0 1 2} {
         [expr {$along + $length / 2.0}] [expr {$pre_middle - $width / 2.0}]
 }
 rect poly [expr {$first - 0.075}] [expr {$bar_top - 0.15}] [expr {$final + 0.075}] $bar_top
-set pcb_y [expr {$pre_bottom - 0.32}]
 rect poly [expr {$centre - 0.165}] [expr {$pcb_y - 0.135}] [expr {$centre + 0.165}] $bar_top
 square polycont $centre $pcb_y 0.085
 rect locali [expr {$centre - 0.165}] [expr {$pcb_y - 0.085}] [expr {$centre + 0.165}] [expr {$pcb_y + 0.085}]
 mcon $centre $pcb_y
 wire metal1 0.23 [list 0.0 $pcb_y $column_width $pcb_y]
+port PCB metal1 0.15 $pcb_y
 
 # bit lines over the top of the strip
 set pre_bit_y [expr {$pre_top + 0.2}]
@@ -517,7 +870,7 @@ foreach index {1 2} x [list $bl_x $blb_x] {
     set term [terminal $pre $index]
     contact_strap x $term $pre_bit_y
     mcon [lindex $term 1] $pre_bit_y
-    wire metal1 0.23 [list [lindex $term 1] $pre_bit_y $x $pre_bit_y]
+    wire metal1 0.32 [list [lindex $term 1] $pre_bit_y $x $pre_bit_y]
     via1 $x $pre_bit_y
 }
 
@@ -531,10 +884,11 @@ rect nsubdiffcont [expr {$cell_x + 0.42}] [expr {$pre_tap_y - 0.085}] [expr {$ce
 rect locali [expr {$cell_x + 0.3}] [expr {$pre_tap_y - 0.2}] [expr {$cell_x + 3.7}] [expr {$pre_tap_y + 0.2}]
 rect viali [expr {$cell_x + 0.4}] [expr {$pre_tap_y - 0.085}] [expr {$cell_x + 3.6}] [expr {$pre_tap_y + 0.085}]
 rect metal1 0.0 [expr {$pre_tap_y - 0.2}] $column_width [expr {$pre_tap_y + 0.2}]
-via1 $vdd_x $pre_tap_y
-set rail_y(VDD) [list $pre_tap_y]
+via1 $vdd_line $pre_tap_y
+lappend line_ys(VDD) $pre_tap_y
+set array_vdd_low $pre_tap_y
 set pre_well_top [expr {$pre_tap_y + 0.2 + 0.18}]
-rect nwell 0.0 [expr {$pcb_y - 0.4}] $column_width $pre_well_top
+rect nwell 0.0 [expr {$pcb_y - 0.3}] $column_width $pre_well_top
 
 # ----------------------------------------------------------------------------
 # Array: 16 cells mirrored in pairs, rails and taps on the cell edges
@@ -575,20 +929,56 @@ set array_top [expr {$array_y + 16 * $cell_height}]
 # Metal2 lines and port labels
 # ----------------------------------------------------------------------------
 
-set port_y 0.1
+# The array's supply lines meet the periphery's on the first rails.
+set joint_y [expr {$array_y - 0.55}]
+lappend rail_y(VSS) $joint_y
+lappend line_ys(VSS) $joint_y
+rect metal2 [expr {$vss_line - 0.07}] [expr {$joint_y - 0.2}] [expr {$vss_x + 0.15}] [expr {$joint_y + 0.2}]
+lappend rail_y(VDD) $array_vdd_low
+rect metal2 [expr {$vdd_x - 0.15}] [expr {$array_vdd_low - 0.2}] [expr {$vdd_line + 0.07}] [expr {$array_vdd_low + 0.2}]
 foreach net {VSS VDD} x [list $vss_x $vdd_x] {
     set ys $rail_y($net)
     rect metal2 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
         [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
 }
+set line_x(VSS) $vss_line
+set line_x(VDD) $vdd_line
+
+# Periphery lines run between their lowest and highest via, and output and
+# data lines on down to the lower edge.
+set port_y 0.1
+foreach net {VSS VDD SAQB SAQ DIN DINB SE} {
+    set ys $line_ys($net)
+    set low [tcl::mathfunc::min {*}$ys]
+    if {$net in {SAQB SAQ DIN}} { set low $port_y }
+    wire metal2 0.14 [list $line_x($net) $low $line_x($net) [tcl::mathfunc::max {*}$ys]]
+}
 foreach x [list $bl_x $blb_x] {
-    rect metal2 [expr {$x - 0.15}] [expr {$write_middle - 0.2}] [expr {$x + 0.15}] $array_top
+    rect metal2 [expr {$x - 0.15}] [expr {$bit_bottom - 0.2}] [expr {$x + 0.15}] $array_top
+}
+
+foreach net {SAQB SAQ DIN} {
+    port $net metal2 $line_x($net) $port_y
+}
+port VSS metal2 $vss_line [expr {$bottom_tap_y + 0.4}]
+port VDD metal2 $vdd_line [expr {[lindex $line_ys(VDD) 0] + 0.4}]
+port BL metal2 $bl_x [expr {$bit_bottom + 0.4}]
+port BLB metal2 $blb_x [expr {$bit_bottom + 0.4}]
+
+# every device of the four cells is placed exactly once
+foreach key [array names devices] {
+    if {![info exists placed($key)]} { error "$key is not placed" }
+}
+foreach key [array names placed] {
+    if {![info exists devices($key)]} { error "$key is placed but not in the netlists" }
+    if {$placed($key) != 1.0} { error "$key is placed $placed($key) times" }
 }
 
 # ----------------------------------------------------------------------------
 # Save
 # ----------------------------------------------------------------------------
 
+if {[info exists env(LAYOUT_DEBUG)]} { source $root/build/scratch/vars.tcl }
 select top cell
 box values 0 0 0 0
 save sram_column
