@@ -487,7 +487,7 @@ foreach index {0 3} {
     lassign [gate_pad n x $write_middle [gate_of $write $index] -1 0.0 1] x y
     mcon $x $y
 }
-wire metal1 0.23 [list 0.0 $wen_y $column_width $wen_y]
+rect metal1 0.0 [expr {$wen_y - 0.115}] $column_width [expr {$wen_y + 0.115}]
 port WEN metal1 0.15 $wen_y
 
 # data gates, joined to their metal2 lines once these are placed
@@ -712,11 +712,15 @@ foreach key [lsort -dictionary [array names devices sense_amp,MNL*]] {
 if {[llength $inputs] % 2 != 0 || $inputs ne $latches} {
     error "sense_amp: input units {$inputs} and latch units {$latches} do not pair in groups of two"
 }
+# latb has the two end drains, so each lat drain is lengthened to the same
+# diffusion area
+set lat_extra [expr {(2 * ($end_enclosure + 0.17 + $contact_gap) - (0.17 + 2 * $contact_gap)) \
+    / ([llength $inputs] / 2)}]
 set items {=latb}
 foreach {a b} $inputs {
     lappend items sense_amp:MNL$a =xl sense_amp:MINL$a =tail sense_amp:MINR$a =xr \
-        sense_amp:MNR$a =lat sense_amp:MNR$b =xr sense_amp:MINR$b =tail sense_amp:MINL$b \
-        =xl sense_amp:MNL$b =latb
+        sense_amp:MNR$a [list =lat $lat_extra] sense_amp:MNR$b =xr sense_amp:MINR$b =tail \
+        sense_amp:MINL$b =xl sense_amp:MNL$b =latb
 }
 
 set unit_length [lindex [device sense_amp:MNL[lindex $inputs 0]] 6]
@@ -825,7 +829,7 @@ foreach side {-1 1} {
     mcon $x $y
     wire metal1 0.29 [list $x $y $x $se_y]
 }
-wire metal1 0.23 [list 0.0 $se_y $column_width $se_y]
+rect metal1 0.0 [expr {$se_y - 0.115}] $column_width [expr {$se_y + 0.115}]
 port SE metal1 0.15 $se_y
 via1 $centre $se_y
 lappend line_ys(SE) $se_y
@@ -861,7 +865,7 @@ rect poly [expr {$centre - 0.165}] [expr {$pcb_y - 0.135}] [expr {$centre + 0.16
 square polycont $centre $pcb_y 0.085
 rect locali [expr {$centre - 0.165}] [expr {$pcb_y - 0.085}] [expr {$centre + 0.165}] [expr {$pcb_y + 0.085}]
 mcon $centre $pcb_y
-wire metal1 0.23 [list 0.0 $pcb_y $column_width $pcb_y]
+rect metal1 0.0 [expr {$pcb_y - 0.115}] $column_width [expr {$pcb_y + 0.115}]
 port PCB metal1 0.15 $pcb_y
 
 # bit lines over the top of the strip
@@ -886,7 +890,6 @@ rect viali [expr {$cell_x + 0.4}] [expr {$pre_tap_y - 0.085}] [expr {$cell_x + 3
 rect metal1 0.0 [expr {$pre_tap_y - 0.2}] $column_width [expr {$pre_tap_y + 0.2}]
 via1 $vdd_line $pre_tap_y
 lappend line_ys(VDD) $pre_tap_y
-set array_vdd_low $pre_tap_y
 set pre_well_top [expr {$pre_tap_y + 0.2 + 0.18}]
 rect nwell 0.0 [expr {$pcb_y - 0.3}] $column_width $pre_well_top
 
@@ -929,13 +932,16 @@ set array_top [expr {$array_y + 16 * $cell_height}]
 # Metal2 lines and port labels
 # ----------------------------------------------------------------------------
 
-# The array's supply lines meet the periphery's on the first rails.
+# The array's supply lines meet the periphery's under the array. Both
+# periphery lines span the same height, so that BL and BLB, which run
+# beside them, carry the same load.
 set joint_y [expr {$array_y - 0.55}]
-lappend rail_y(VSS) $joint_y
-lappend line_ys(VSS) $joint_y
+foreach net {VSS VDD} {
+    lappend rail_y($net) $joint_y
+    lappend line_ys($net) $joint_y $bottom_tap_y
+}
 rect metal2 [expr {$vss_line - 0.07}] [expr {$joint_y - 0.2}] [expr {$vss_x + 0.15}] [expr {$joint_y + 0.2}]
-lappend rail_y(VDD) $array_vdd_low
-rect metal2 [expr {$vdd_x - 0.15}] [expr {$array_vdd_low - 0.2}] [expr {$vdd_line + 0.07}] [expr {$array_vdd_low + 0.2}]
+rect metal2 [expr {$vdd_x - 0.15}] [expr {$joint_y - 0.2}] [expr {$vdd_line + 0.07}] [expr {$joint_y + 0.2}]
 foreach net {VSS VDD} x [list $vss_x $vdd_x] {
     set ys $rail_y($net)
     rect metal2 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
@@ -961,7 +967,7 @@ foreach net {SAQB SAQ DIN} {
     port $net metal2 $line_x($net) $port_y
 }
 port VSS metal2 $vss_line [expr {$bottom_tap_y + 0.4}]
-port VDD metal2 $vdd_line [expr {[lindex $line_ys(VDD) 0] + 0.4}]
+port VDD metal2 $vdd_line [expr {$bottom_tap_y + 0.4}]
 port BL metal2 $bl_x [expr {$bit_bottom + 0.4}]
 port BLB metal2 $blb_x [expr {$bit_bottom + 0.4}]
 

@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import sys
 
@@ -24,13 +25,44 @@ SHOWN = [
     (69, 20),   # met2
 ]
 
+# A layout taller than this many widths is cut into side-by-side pieces.
+TALL = 3.0
+PIECE_GAP_UM = 1.0
+
+
+def piece_count(width, height):
+    """Pieces that bring a tall layout nearest to a square plot."""
+    if width <= 0 or height <= 0:
+        raise ValueError("empty layout")
+    if height <= TALL * width:
+        return 1
+    return max(2, round(math.sqrt(height / width)))
+
+
+def cut_into_pieces(layout, top, count, gap=PIECE_GAP_UM):
+    """A new cell holding the top cell cut into count pieces along y, the
+    lowest piece on the left and each next one to its right, all at one
+    scale. Returns the new cell."""
+    box = top.dbbox()
+    if count == 1:
+        return top
+    height = box.height() / count
+    plot = layout.create_cell(top.name + "_pieces")
+    for index in range(count):
+        low = box.bottom + index * height
+        window = db.DBox(box.left, low, box.right, low + height)
+        piece = layout.cell(layout.clip(top.cell_index(), window))
+        shift = db.DTrans(index * (box.width() + gap) - box.left, box.bottom - low)
+        plot.insert(db.DCellInstArray(piece.cell_index(), shift))
+    return plot
+
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="PNG plot of a drawn layout")
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--cell", default=None)
-    parser.add_argument("--width", type=int, default=420)
+    parser.add_argument("--width", type=int, default=900)
     args = parser.parse_args()
 
     if not os.path.isfile(args.gds):
@@ -40,13 +72,23 @@ def main():
     if not os.path.isfile(layer_file):
         sys.exit(f"plot_layout: no layer properties {layer_file}")
 
-    view = lay.LayoutView()
-    index = view.load_layout(args.gds, False)
-    layout = view.cellview(index).layout()
+    layout = db.Layout()
+    layout.read(args.gds)
     if args.cell is not None:
         if not layout.has_cell(args.cell):
             sys.exit(f"plot_layout: no cell {args.cell} in {args.gds}")
-        view.select_cell(layout.cell(args.cell).cell_index(), index)
+        top = layout.cell(args.cell)
+    else:
+        top = layout.top_cell()
+    drawn = top.dbbox()
+    if drawn.empty():
+        sys.exit(f"plot_layout: empty layout in {args.gds}")
+    count = piece_count(drawn.width(), drawn.height())
+    plot = cut_into_pieces(layout, top, count)
+
+    view = lay.LayoutView()
+    index = view.show_layout(layout, False)
+    view.select_cell(plot.cell_index(), index)
     view.load_layer_props(layer_file)
     view.max_hier()
 
@@ -58,16 +100,15 @@ def main():
         props.visible = (props.source_layer, props.source_datatype) in shown
         node.next()
 
-    box = view.active_cellview().cell.dbbox()
-    if box.empty():
-        sys.exit(f"plot_layout: empty layout in {args.gds}")
+    box = plot.dbbox()
     height = int(args.width * box.height() / box.width())
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_box(box.enlarged(0.5, 0.5))
     view.save_image(args.png, args.width, height)
-    print(f"plot_layout: {args.png}, {box.width():.2f} x {box.height():.2f} um")
+    print(f"plot_layout: {args.png}, {drawn.width():.2f} x {drawn.height():.2f} um"
+          + (f" in {count} pieces" if count > 1 else ""))
 
 
 if __name__ == "__main__":
