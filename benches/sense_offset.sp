@@ -60,24 +60,9 @@ x1 bl blb vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 csaq  saq  vss 3f
 csaqb saqb vss 3f
 
-* Every cell starts from a known state. The column simulates from its flat
-* extraction, whose inner nets are named xcellN_q.
-.ic v(x1.xcell0_q)={vdd} v(x1.xcell0_qb)=0
-.ic v(x1.xcell1_q)=0 v(x1.xcell1_qb)={vdd}
-.ic v(x1.xcell2_q)={vdd} v(x1.xcell2_qb)=0
-.ic v(x1.xcell3_q)=0 v(x1.xcell3_qb)={vdd}
-.ic v(x1.xcell4_q)={vdd} v(x1.xcell4_qb)=0
-.ic v(x1.xcell5_q)=0 v(x1.xcell5_qb)={vdd}
-.ic v(x1.xcell6_q)={vdd} v(x1.xcell6_qb)=0
-.ic v(x1.xcell7_q)=0 v(x1.xcell7_qb)={vdd}
-.ic v(x1.xcell8_q)={vdd} v(x1.xcell8_qb)=0
-.ic v(x1.xcell9_q)=0 v(x1.xcell9_qb)={vdd}
-.ic v(x1.xcell10_q)={vdd} v(x1.xcell10_qb)=0
-.ic v(x1.xcell11_q)=0 v(x1.xcell11_qb)={vdd}
-.ic v(x1.xcell12_q)={vdd} v(x1.xcell12_qb)=0
-.ic v(x1.xcell13_q)=0 v(x1.xcell13_qb)={vdd}
-.ic v(x1.xcell14_q)={vdd} v(x1.xcell14_qb)=0
-.ic v(x1.xcell15_q)=0 v(x1.xcell15_qb)={vdd}
+* The cells are left to the operating point, so the deck runs on the
+* schematic and on the extracted column alike. With every word line low
+* their leakage moves the bit lines by microvolts through the sources.
 
 .tran 5p 2n
 .save v(saq) v(saqb)

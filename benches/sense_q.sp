@@ -1,11 +1,16 @@
 * sense_q: SE to SAQ and SAQ to Q into the macro's Q load
 * ----------------------------------------------------------------------------
-* sense_q.sp: sense amplifier and output latch edges
+* sense_q.sp: sense amplifier edges, kick and charge
 * ----------------------------------------------------------------------------
 
 .include $ROOT/spice/sram_column_sch.spice
 
 .option num_threads=1
+
+* The schematic column's wire list still names inl and inr, which this
+* amplifier lacks, so those caps float. A 1 TOhm shunt on every node keeps
+* the operating point from going singular.
+.option rshunt=1e12
 .csparam vsup = {vdd}
 
 * ----------------------------------------------------------------------------
@@ -13,6 +18,7 @@
 * ----------------------------------------------------------------------------
 
 vdd    vdd   0 {vdd}
+vcol   vdd_c 0 {vdd}
 vss    vss   0 0
 vbench vdd_b 0 {vdd}
 
@@ -53,8 +59,11 @@ cwire_se se vss 20f
 * Column, output latch and the macro's Q load
 * ----------------------------------------------------------------------------
 
+* The column has a supply of its own. With every word line low, precharge
+* and write driver off, its other leaves only leak, so the charge drawn
+* over a read is the amplifier's, its output buffers and wire included.
 x1 bl blb vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vdd vss vss se saq saqb vdd vss sram_column_sch
++ vdd vss vss se saq saqb vdd_c vss sram_column_sch
 
 xlatch saq saqb q vdd vss dout_latch
 xload  q vss vss vdd_b vdd_b qn sky130_fd_sc_hd__inv_2
@@ -80,17 +89,18 @@ cload  q vss 10f
 * Q starts low, so the first read gives a rising Q and the second a falling one
 .ic v(xlatch.state)=0 v(xlatch.stateb)={vdd}
 
-.tran 5p 6n
-.save v(se) v(saq) v(saqb) v(q)
+.tran 5p 7.5n
+.save v(se) v(saq) v(saqb) v(q) v(bl) v(blb) i(vcol)
 
 * ----------------------------------------------------------------------------
 * Measures
 * ----------------------------------------------------------------------------
 
 * BL high drops SAQB, which sets Q. Each edge is timed at half the supply,
-* and the slower of the two reads is printed for each step. The first read
-* starts from idle, with the floating tail near VDD less a threshold, and
-* resolves later than a read that follows a read.
+* and the slower of the two reads is printed for each step. A read's charge
+* is taken from 0.1 ns before its SE edge to 0.1 ns before the next one, so
+* it holds the reset that follows the read, and the two reads are averaged.
+* The kick is the largest move of the high bit line while SE is high.
 .control
 run
 let mid = 0.5 * vsup
@@ -106,9 +116,14 @@ meas tran t_saqb when v(saqb)=mid fall=1
 meas tran t_saq  when v(saq)=mid fall=1
 meas tran t_qr   when v(q)=mid rise=1
 meas tran t_qf   when v(q)=mid fall=1
+let t_se1f = -1
+let t_se2f = -1
+meas tran t_se1f when v(se)=mid fall=1
+meas tran t_se2f when v(se)=mid fall=2
 let ok = (t_se1 gt 0) and (t_se2 gt t_se1)
 let ok = ok and (t_saqb gt t_se1) and (t_saqb lt t_se2)
 let ok = ok and (t_saq gt t_se2) and (t_qr gt t_saqb) and (t_qf gt t_saq)
+let ok = ok and (t_se1f gt t_saqb) and (t_se1f lt t_se2) and (t_se2f gt t_saq)
 if ok
   let se_saqb_ns = (t_saqb - t_se1) * 1e9
   let se_saq_ns = (t_saq - t_se2) * 1e9
@@ -122,6 +137,27 @@ if ok
   let saq_to_q_ns = max(saqb_q_ns, saq_q_ns)
   echo "se_to_saq_ns = $&se_to_saq_ns"
   echo "saq_to_q_ns = $&saq_to_q_ns"
+
+  * charge
+  let w1 = t_se1 - 0.1n
+  let w2 = t_se2 - 0.1n
+  let w3 = t_se2 + (t_se2 - t_se1) - 0.1n
+  meas tran q_read1 integ i(vcol) from=w1 to=w2
+  meas tran q_read2 integ i(vcol) from=w2 to=w3
+  let sense_charge_fc = -0.5 * (q_read1 + q_read2) * 1e15
+  echo "sense_charge_fc = $&sense_charge_fc"
+
+  * kick
+  meas tran bl_se   find v(bl)  at=t_se1
+  meas tran bl_lo   min  v(bl)  from=t_se1 to=t_se1f
+  meas tran bl_hi   max  v(bl)  from=t_se1 to=t_se1f
+  meas tran blb_se  find v(blb) at=t_se2
+  meas tran blb_lo  min  v(blb) from=t_se2 to=t_se2f
+  meas tran blb_hi  max  v(blb) from=t_se2 to=t_se2f
+  let kick1 = max(bl_se - bl_lo, bl_hi - bl_se)
+  let kick2 = max(blb_se - blb_lo, blb_hi - blb_se)
+  let kick_mv = max(kick1, kick2) * 1000
+  echo "kick_mv = $&kick_mv"
 else
   echo "error: an edge is missing or out of order"
 end
