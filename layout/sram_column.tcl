@@ -56,6 +56,12 @@ proc mcon {x y} {
     square metal1 $x $y 0.145
 }
 
+# li to a vertical metal1 line, its pad no wider than needed
+proc line_mcon {x y} {
+    square viali $x $y 0.085
+    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+}
+
 proc via1 {x y} {
     square via1 $x $y 0.13
     square metal1 $x $y 0.16
@@ -423,6 +429,24 @@ proc tap_row {kind y x1 x2} {
     rect locali [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
 }
 
+# Tap row onto its supply line
+proc tap_vias {net y} {
+    global vss_line vdd_line line_ys
+    set x [expr {$net eq "VSS" ? $vss_line : $vdd_line}]
+    mcon $x $y
+    via1 $x $y
+    lappend line_ys($net) $y
+}
+
+# li spines down both edges of the periphery, joining tap rows that have
+# no via of their own, so that no supply via sits beside a latch line
+proc edge_spines {y1 y2} {
+    global cell_x
+    foreach x [list [expr {$cell_x + 0.3}] [expr {$cell_x + 3.7}]] {
+        rect locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    }
+}
+
 # look-ups in a chain's result
 proc terminal {result index} { return [lindex [lindex $result 0] $index] }
 proc gate_of {result index} { return [lindex [lindex $result 1] $index] }
@@ -463,7 +487,8 @@ set ports {BL BLB PCB WEN DIN SE SAQ SAQB VDD VSS}
 #
 # Both pull-down stacks share one strip with VSS in the middle, at the
 # lower edge. WEN pads sit below the strip on the WEN line, DIN and DINB
-# pads above it.
+# pads above it. The inner junctions are 0.58 um long, the two unshared
+# junctions of the schematic.
 
 set bottom_tap_y 0.2
 rect psubdiff [expr {$cell_x + 0.3}] 0.0 [expr {$cell_x + 3.7}] 0.4
@@ -478,7 +503,7 @@ set wen_y [expr {$bottom_tap_y + 0.54}]
 set write_width [lindex [device write_driver:MNWL] 5]
 set write_middle [expr {$wen_y + 0.275 + $write_width / 2.0}]
 set write [centred_chain n x $centre $write_middle {
-    =BL write_driver:MNWL {~ 0.06} write_driver:MNDL {=VSS 0.05} write_driver:MNDR {~ 0.06}
+    =BL write_driver:MNWL {~ 0.37} write_driver:MNDL {=VSS 0.05} write_driver:MNDR {~ 0.37}
     write_driver:MNWR =BLB}]
 set write_top [expr {$write_middle + $write_width / 2.0}]
 
@@ -519,9 +544,7 @@ contact_strap x [terminal $write 2] $bottom_tap_y
 set pad_y [expr {$write_top + 0.275}]
 set buffer_tap_y [expr {$pad_y + 0.47}]
 tap_row p $buffer_tap_y [expr {$cell_x + 0.3}] [expr {$cell_x + 3.7}]
-mcon $vss_line $buffer_tap_y
-via1 $vss_line $buffer_tap_y
-lappend line_ys(VSS) $buffer_tap_y
+tap_vias VSS $buffer_tap_y
 
 set n_width 0.0
 set p_width 0.0
@@ -637,14 +660,20 @@ set well_bottom [expr {$n_middle + $n_width / 2.0 + 0.34}]
 
 set tap_b_y [expr {$first_pad_y + 0.45}]
 tap_row n $tap_b_y [expr {$cell_x + 0.3}] [expr {$cell_x + 3.7}]
-mcon $vdd_line $tap_b_y
-via1 $vdd_line $tap_b_y
-lappend line_ys(VDD) $tap_b_y
+rect locali [expr {$cell_x + 0.215}] [expr {$tap_b_y - 0.085}] [expr {$cell_x + 3.785}] [expr {$tap_b_y + 0.085}]
 foreach index {0 1 2} {
     lassign [lindex $buffer_rows $index] n_row p_row
-    set supply [expr {$index == 1 ? 1 : 1}]
-    contact_strap x [terminal $p_row $supply] $tap_b_y
+    contact_strap x [terminal $p_row 1] $tap_b_y
 }
+
+# the pmos band's one VDD via, on the SAQ buffer's strap below the latch
+# lines
+set x [lindex [terminal [lindex [lindex $buffer_rows 2] 1] 1] 1]
+set y [expr {$p_middle + 0.5}]
+rect locali [expr {min($x, $vdd_line) - 0.085}] [expr {$y - 0.085}] [expr {max($x, $vdd_line) + 0.085}] [expr {$y + 0.085}]
+mcon $vdd_line $y
+via1 $vdd_line $y
+lappend line_ys(VDD) $y
 
 # latch pair: gate contacts jogged over the far drains, crossed on metal1
 set cross_low_y [expr {$tap_b_y + 0.42}]
@@ -660,34 +689,42 @@ set mpr_pad [gate_pad p x $latch_middle [gate_of $latch 1] -1 0.0 1 [expr {$lat_
 mcon {*}$mpl_pad
 mcon {*}$mpr_pad
 
-# reset pair: SE gates joined under the strip, VDD up to the tap row
-set reset_bottom [expr {$cross_high_y + 0.93}]
+# A second tap row over the latch pair gives both of its crossings the
+# same surroundings, and keeps SE away from them.
+set tap_a_y [expr {$cross_high_y + 0.47}]
+tap_row n $tap_a_y [expr {$cell_x + 0.3}] [expr {$cell_x + 3.7}]
+rect locali [expr {$cell_x + 0.215}] [expr {$tap_a_y - 0.085}] [expr {$cell_x + 3.785}] [expr {$tap_a_y + 0.085}]
+edge_spines $tap_b_y $tap_a_y
+
+# Reset pair: SE contacts over the two outer drains, joined on metal1
+# where SE comes down the centre line, and VDD down to the tap row. The
+# SE vias sit on the inner ends of their li, clear of the latch lines.
+# Under the strip, SE passed nearer the upper crossing of the latch pair
+# than the lower one and gave lat 0.06 fF more of SE than latb.
+set reset_bottom [expr {$tap_a_y + 0.145 + 0.27}]
 set reset_middle [expr {$reset_bottom + $reset_width / 2.0}]
+set reset_top [expr {$reset_bottom + $reset_width}]
 set reset [centred_chain p x $centre $reset_middle {
     =latb sense_amp:MRL =VDD sense_amp:MRR =lat}]
-set se_pad_y [expr {$reset_bottom - 0.415}]
-set left [lindex [gate_of $reset 0] 1]
-set right [lindex [gate_of $reset 1] 1]
-set bridge_y [expr {$reset_bottom - 0.13 - 0.075}]
-foreach index {0 1} {
-    lassign [gate_of $reset $index] - along length width
-    rect poly [expr {$along - $length / 2.0}] [expr {$bridge_y - 0.075}] [expr {$along + $length / 2.0}] $reset_middle
+contact_strap x [terminal $reset 1] $tap_a_y
+set se_pads {}
+foreach index {0 1} outer {0 2} {
+    set gate [gate_of $reset $index]
+    set shift [expr {[lindex [terminal $reset $outer] 1] - [lindex $gate 1]}]
+    lappend se_pads [gate_pad p x $reset_middle $gate 1 0.0 1 $shift]
 }
-rect poly [expr {$left - 0.075}] [expr {$bridge_y - 0.075}] [expr {$right + 0.075}] [expr {$bridge_y + 0.075}]
-rect poly [expr {$centre - 0.165}] [expr {$se_pad_y - 0.135}] [expr {$centre + 0.165}] [expr {$bridge_y + 0.075}]
-square polycont $centre $se_pad_y 0.085
-rect locali [expr {$centre - 0.085}] [expr {$se_pad_y - 0.165}] [expr {$centre + 0.085}] [expr {$se_pad_y + 0.165}]
-mcon $centre $se_pad_y
+lassign [lindex $se_pads 0] x1 se_pad_y
+lassign [lindex $se_pads 1] x2
+set x1 [expr {$x1 + 0.08}]
+set x2 [expr {$x2 - 0.08}]
+mcon $x1 $se_pad_y
+mcon $x2 $se_pad_y
+rect metal1 $x1 [expr {$se_pad_y - 0.145}] $x2 [expr {$se_pad_y + 0.145}]
 via1 $centre $se_pad_y
 set line_ys(SE) [list $se_pad_y]
 
-set tap_a_y [expr {$reset_middle + $reset_width / 2.0 + 0.415}]
-tap_row n $tap_a_y [expr {$cell_x + 0.3}] [expr {$cell_x + 3.7}]
-mcon $vdd_line $tap_a_y
-via1 $vdd_line $tap_a_y
-lappend line_ys(VDD) $tap_a_y
-contact_strap x [terminal $reset 1] $tap_a_y
-set well_top [expr {$tap_a_y + 0.145 + 0.18}]
+set well_top [expr {$reset_top + 0.18}]
+set above_se [expr {$se_pad_y + 0.085 + 0.235 + 0.145}]
 rect nwell 0.0 $well_bottom $column_width $well_top
 
 # ----------------------------------------------------------------------------
@@ -695,11 +732,13 @@ rect nwell 0.0 $well_bottom $column_width $well_top
 # ----------------------------------------------------------------------------
 #
 # Each group of two units a side is ABBA along the stack, latch unit and
-# input unit in series: latb MNL xl MINL tail MINR xr MNR lat MNR xr MINR
-# tail MINL xl MNL latb. Input gates take BL on the left and BLB on the
-# right, and each latch gate is contacted on the side of its net's line.
-# The diffusion nets run on metal1 lines over the stack, mirrored about the
-# centre line and all of one length.
+# input unit in series: latb MNL xl MINL tail MINR xr MNR lat, then the
+# same strip turned over, lat MNR xr MINR tail MINL xl MNL latb. The strips
+# are apart at lat, so that lat and latb both end strips and have drains of
+# one shape. Input gates take BL on the left and BLB on the right, and each
+# latch gate is contacted on the side of its net's line. The diffusion nets
+# run on metal1 lines over the stack, mirrored about the centre line and
+# all of one length.
 
 set inputs {}
 set latches {}
@@ -712,55 +751,70 @@ foreach key [lsort -dictionary [array names devices sense_amp,MNL*]] {
 if {[llength $inputs] % 2 != 0 || $inputs ne $latches} {
     error "sense_amp: input units {$inputs} and latch units {$latches} do not pair in groups of two"
 }
-# latb has the two end drains, so each lat drain is lengthened to the same
-# diffusion area
-set lat_extra [expr {(2 * ($end_enclosure + 0.17 + $contact_gap) - (0.17 + 2 * $contact_gap)) \
-    / ([llength $inputs] / 2)}]
-set items {=latb}
+# Drains that two units share are 0.58 um long, the length of the two
+# unshared drains in the schematic's junction areas, so that the schematic
+# columns carry the drawn load.
+set shared {0 0.45}
+set strips {}
 foreach {a b} $inputs {
-    lappend items sense_amp:MNL$a =xl sense_amp:MINL$a =tail sense_amp:MINR$a =xr \
-        sense_amp:MNR$a [list =lat $lat_extra] sense_amp:MNR$b =xr sense_amp:MINR$b =tail \
-        sense_amp:MINL$b =xl sense_amp:MNL$b =latb
+    lappend strips [list =latb sense_amp:MNL$a [list =xl {*}$shared] sense_amp:MINL$a \
+        [list =tail {*}$shared] sense_amp:MINR$a [list =xr {*}$shared] sense_amp:MNR$a =lat]
+    lappend strips [list =lat sense_amp:MNR$b [list =xr {*}$shared] sense_amp:MINR$b \
+        [list =tail {*}$shared] sense_amp:MINL$b [list =xl {*}$shared] sense_amp:MNL$b =latb]
 }
 
 set unit_length [lindex [device sense_amp:MNL[lindex $inputs 0]] 6]
+set dummy_length 0.15
 set stack_width [lindex [device sense_amp:MNL[lindex $inputs 0]] 5]
-set tap_c_y [expr {$well_top + 0.13 + 0.145}]
-tap_row p $tap_c_y [expr {$cell_x + 0.3}] [expr {$cell_x + 3.7}]
-mcon $vss_line $tap_c_y
-via1 $vss_line $tap_c_y
-lappend line_ys(VSS) $tap_c_y
-set low_dummy_y [expr {$tap_c_y + 0.47}]
-set stack_start [expr {$low_dummy_y + $unit_length / 2.0 + 0.075}]
-set stack [chain n y $stack_start $centre $items]
-set stack_end [lindex $stack 2]
-set high_dummy_y [expr {$stack_end + 0.075 + $unit_length / 2.0}]
-set tap_d_y [expr {$high_dummy_y + 0.47}]
-tap_row p $tap_d_y [expr {$cell_x + 0.3}] [expr {$cell_x + 3.7}]
-mcon $vss_line $tap_d_y
-via1 $vss_line $tap_d_y
-lappend line_ys(VSS) $tap_d_y
 
-# dummy gates at both ends, tied to the tap rows beside them
-foreach y [list $low_dummy_y $high_dummy_y] tap_y [list $tap_c_y $tap_d_y] {
-    set gate [list VSS $y $unit_length $stack_width]
-    rect poly [expr {$centre - $stack_width / 2.0 - 0.13}] [expr {$y - $unit_length / 2.0}] \
-        [expr {$centre + $stack_width / 2.0}] [expr {$y + $unit_length / 2.0}]
-    lassign [gate_pad n y $centre $gate -1] x y_pad
-    wire locali 0.17 [list $x $y_pad $x $tap_y]
+# Each strip lies between two tap rows, with a dummy gate at each end tied
+# to the tap row beside it, so that the drains at the strip ends, lat's as
+# well as latb's, all see the same surroundings. The dummies' contacts lie
+# beyond the ends of the tap rows, so the rows can sit close.
+set tap_y [expr {max($well_top + 0.13 + 0.145, $above_se)}]
+set tap_c_y $tap_y
+set stack_terms {}
+set stack_gates {}
+set stack_taps [list $tap_y]
+set stack_tap [expr {$stack_width / 2.0}]
+set dummy_pitch [expr {0.145 + 0.055 + $dummy_length / 2.0}]
+foreach items $strips {
+    set low_dummy [expr {$tap_y + $dummy_pitch}]
+    set strip [chain n y [expr {$low_dummy + $dummy_length / 2.0 + 0.075}] $centre $items]
+    lappend stack_terms {*}[lindex $strip 0]
+    lappend stack_gates {*}[lindex $strip 1]
+    set high_dummy [expr {[lindex $strip 2] + 0.075 + $dummy_length / 2.0}]
+    foreach y [list $low_dummy $high_dummy] tap [list $tap_y [expr {$high_dummy + $dummy_pitch}]] {
+        set gate [list VSS $y $dummy_length $stack_width]
+        rect poly [expr {$centre - $stack_width / 2.0 - 0.13}] [expr {$y - $dummy_length / 2.0}] \
+            [expr {$centre + $stack_width / 2.0 + 0.13}] [expr {$y + $dummy_length / 2.0}]
+        foreach side {-1 1} {
+            lassign [gate_pad n y $centre $gate $side 0.32 1] x y_pad
+            wire locali 0.17 [list $x $y_pad $x $tap]
+        }
+    }
+    set tap_y [expr {$high_dummy + $dummy_pitch}]
+    lappend stack_taps $tap_y
 }
+set tap_d_y $tap_y
+foreach y $stack_taps {
+    tap_row p $y [expr {$centre - $stack_tap}] [expr {$centre + $stack_tap}]
+    rect locali [expr {$cell_x + 0.215}] [expr {$y - 0.085}] [expr {$cell_x + 3.785}] [expr {$y + 0.085}]
+}
+edge_spines $tap_c_y $tap_d_y
+tap_vias VSS $tap_d_y
 
 # metal1 lines over the stack
-set stack_lines {latb -0.78 xl -0.39 tail 0.0 xr 0.39 lat 0.78}
+set stack_lines {latb -0.78 xl -0.33 tail 0.0 xr 0.33 lat 0.78}
 foreach {net offset} $stack_lines {
     set stack_x($net) [expr {$centre + $offset}]
 }
 set span(latb) {}
 set span(xl) {}
 set span(tail) {}
-foreach term [lindex $stack 0] {
+foreach term $stack_terms {
     lassign $term net along
-    mcon $stack_x($net) $along
+    line_mcon $stack_x($net) $along
     lappend span($net) $along
 }
 set x_low  [tcl::mathfunc::min {*}$span(xl)]
@@ -770,7 +824,7 @@ foreach net {xl xr} {
 }
 
 # gates: inputs to the bit lines, latch gates to their lines
-foreach gate [lindex $stack 1] {
+foreach gate $stack_gates {
     lassign $gate net
     switch -- $net {
         BL   { set side -1; set line $bl_x }
@@ -781,18 +835,26 @@ foreach gate [lindex $stack 1] {
     set reach [expr {($stack_width - [lindex $gate 3]) / 2.0 + 0.275}]
     lassign [gate_pad n y $centre $gate $side $reach 1] x y
     mcon $x $y
-    wire metal1 0.29 [list $x $y $line $y]
     if {$net eq "BL" || $net eq "BLB"} {
+        wire metal1 0.29 [list $x $y $line $y]
         via1 $line $y
+    } else {
+        wire metal1 0.14 [list $x $y $line $y]
     }
 }
 
-# latch lines down to the pmos and the buffers, both of one length
+# Latch lines down to the pmos and the buffers, both of one length. The
+# extraction still leaves latb about 0.1 fF heavier than lat, and every
+# 0.1 fF between them is about 4 mV of offset in the amplifier, so lat's
+# line runs on over the top dummy and tap row, which carry no signal, by
+# the length that balances the pair.
 set latch_top [tcl::mathfunc::max {*}$span(latb)]
+set lat_trim_um 0.0
 foreach net {latb lat} {
-    wire metal1 0.14 [list $stack_x($net) [lindex $first_pad($net) 1] $stack_x($net) $latch_top]
+    set top [expr {$net eq "lat" ? $latch_top + $lat_trim_um : $latch_top}]
+    wire metal1 0.14 [list $stack_x($net) [lindex $first_pad($net) 1] $stack_x($net) $top]
     lassign $first_pad($net) x y
-    wire metal1 0.29 [list $x $y $stack_x($net) $y]
+    wire metal1 0.14 [list $x $y $stack_x($net) $y]
 }
 foreach row [list $latch $reset] middle [list $latch_middle $reset_middle] {
     foreach index {0 2} net {latb lat} {
@@ -803,7 +865,8 @@ foreach row [list $latch $reset] middle [list $latch_middle $reset_middle] {
 }
 foreach pad [list $mpl_pad $mpr_pad] net {lat latb} {
     lassign $pad x y
-    wire metal1 0.29 [list $x $y $stack_x($net) $y]
+    set end [expr {$stack_x($net) + ($stack_x($net) > $x ? 0.07 : -0.07)}]
+    rect metal1 $x [expr {$y - 0.07}] $end [expr {$y + 0.07}]
 }
 
 # ----------------------------------------------------------------------------
