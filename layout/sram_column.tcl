@@ -50,13 +50,13 @@ proc wire {layer width points} {
     }
 }
 
-# li to metal1, and metal1 to metal2
+# li to metal1, metal1 to metal2
 proc mcon {x y} {
     square viali $x $y 0.085
     square metal1 $x $y 0.145
 }
 
-# li to a vertical metal1 line, its pad no wider than needed
+# li to a metal1 line, narrow pad
 proc line_mcon {x y} {
     square viali $x $y 0.085
     rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
@@ -178,37 +178,19 @@ foreach {name width length} {MNL 0.64 0.15 MNR 0.64 0.15 MPL 0.42 0.25 MPR 0.42 
     set placed(bitcell,$name) 1.0
 }
 
-# Device CELL:NAME, dummy:CELL:NAME for a shorted dummy of that device's
-# size on its bulk, or CELL:NAME/2 for one of two fingers.
+# device CELL:NAME
 proc device {token} {
     global devices
-    if {[string match */2 $token]} {
-        lassign [device [string range $token 0 end-2]] drain gate source bulk model width length
-        return [list $drain $gate $source $bulk $model [expr {$width / 2.0}] $length]
-    }
-    set parts [split $token :]
-    if {[lindex $parts 0] eq "dummy"} {
-        set key [lindex $parts 1],[lindex $parts 2]
-        if {![info exists devices($key)]} { error "no device $token" }
-        lassign $devices($key) drain gate source bulk model width length
-        return [list $bulk $bulk $bulk $bulk $model $width $length]
-    }
-    set key [lindex $parts 0],[lindex $parts 1]
+    set key [join [split $token :] ,]
     if {![info exists devices($key)]} { error "no device $token" }
     return $devices($key)
 }
 
 proc count_placed {token} {
     global placed
-    if {[string match dummy:* $token]} { return }
-    set share 1.0
-    if {[string match */2 $token]} {
-        set share 0.5
-        set token [string range $token 0 end-2]
-    }
     set key [join [split $token :] ,]
     if {![info exists placed($key)]} { set placed($key) 0.0 }
-    set placed($key) [expr {$placed($key) + $share}]
+    set placed($key) [expr {$placed($key) + 1.0}]
 }
 
 # ----------------------------------------------------------------------------
@@ -217,12 +199,11 @@ proc count_placed {token} {
 #
 # A chain is a strip of diffusion with devices in series, drawn along x
 # (vertical gates) or along y (horizontal gates). Its items alternate a
-# terminal and a device token. A terminal is "c" (contact), "=NET" (contact,
-# checked against the devices' nets) or "~" (a junction with no contact),
-# optionally followed by extra length and a least length, for instance
-# {c 0.05} or {=VSS 0 0.325}. Devices are
-# centred across the strip on "middle". Where neighbours differ in width,
-# the wider diffusion stops 0.075 um short of the narrower gate.
+# terminal and a device token. A terminal is "=NET", a contact checked
+# against the devices' nets, or "~", a junction with no contact, and may be
+# followed by extra length and a least length, as in {=VSS 0 0.325}.
+# Devices are centred across the strip on "middle". Where neighbours differ
+# in width, the wider diffusion stops 0.075 um short of the narrower gate.
 
 set contact_gap   0.055
 set end_enclosure 0.04
@@ -262,16 +243,13 @@ proc chain {kind orient start middle items} {
     lappend terms [lindex $items end]
     set last [llength $tokens]
 
-    # nets of the terminals
-    lassign [device [lindex $tokens 0]] drain - source
+    # nets of the terminals, from the first one along the devices
     set spec [lindex [lindex $terms 0] 0]
-    if {[string index $spec 0] eq "="} {
-        set net [string range $spec 1 end]
-    } elseif {$last > 1} {
-        lassign [device [lindex $tokens 1]] next_drain - next_source
-        set net [expr {$drain eq $next_drain || $drain eq $next_source ? $source : $drain}]
-    } else {
-        set net $drain
+    if {[string index $spec 0] ne "="} { error "a chain starts on a contact of a named net" }
+    set net [string range $spec 1 end]
+    lassign [device [lindex $tokens 0]] drain - source
+    if {$net ne $drain && $net ne $source} {
+        error "[lindex $tokens 0] has no terminal $net"
     }
     set nets [list $net]
     foreach token $tokens term [lrange $terms 1 end] {
@@ -288,13 +266,6 @@ proc chain {kind orient start middle items} {
             error "$token ends on $net, not [string range $spec 1 end]"
         }
         lappend nets $net
-    }
-    if {[string index [lindex [lindex $terms 0] 0] 0] eq "="} {
-        set first [string range [lindex [lindex $terms 0] 0] 1 end]
-        lassign [device [lindex $tokens 0]] drain - source
-        if {$first ne $drain && $first ne $source} {
-            error "[lindex $tokens 0] has no terminal $first"
-        }
     }
 
     # terminals and gates along the strip
@@ -479,16 +450,14 @@ set vdd_line [expr {$cell_x + 3.15}]
 load sram_column
 units microns
 
-set ports {BL BLB PCB WEN DIN SE SAQ SAQB VDD VSS}
-
 # ----------------------------------------------------------------------------
 # Write driver
 # ----------------------------------------------------------------------------
 #
-# Both pull-down stacks share one strip with VSS in the middle, at the
-# lower edge. WEN pads sit below the strip on the WEN line, DIN and DINB
-# pads above it. The inner junctions are 0.58 um long, the two unshared
-# junctions of the schematic.
+# Both pull-down stacks share one strip with VSS in the middle. WEN pads
+# sit below the strip on the WEN line, DIN and DINB pads above it. The
+# inner junctions are as long as the schematic's two unshared junctions
+# (0.58 um), so that the schematic columns carry the drawn nl and nr.
 
 set bottom_tap_y 0.2
 rect psubdiff [expr {$cell_x + 0.3}] 0.0 [expr {$cell_x + 3.7}] 0.4
@@ -515,7 +484,7 @@ foreach index {0 3} {
 rect metal1 0.0 [expr {$wen_y - 0.115}] $column_width [expr {$wen_y + 0.115}]
 port WEN metal1 0.15 $wen_y
 
-# data gates, joined to their metal2 lines once these are placed
+# data gate contacts
 foreach index {1 2} net {DINB DIN} {
     set write_pad($net) [gate_pad n x $write_middle [gate_of $write $index] 1]
     mcon {*}$write_pad($net)
@@ -530,7 +499,7 @@ foreach index {0 4} x [list $bl_x $blb_x] {
 }
 set bit_bottom $write_middle
 
-# VSS down between the WEN pads to the tap row
+# VSS to the tap row
 contact_strap x [terminal $write 2] $bottom_tap_y
 
 # ----------------------------------------------------------------------------
@@ -560,7 +529,7 @@ set n_middle [expr {$buffer_tap_y + 0.145 + 0.3 + $n_width / 2.0}]
 set p_middle [expr {$n_middle + $n_width / 2.0 + 0.6 + $p_width / 2.0}]
 set gap_y [expr {$n_middle + $n_width / 2.0 + 0.275}]
 
-set strips {
+set buffer_strips {
     {=midb sense_amp:MNBL1 {=VSS 0 0.325} sense_amp:MNBL2 =SAQB}
     {=midb sense_amp:MPBL1 {=VDD 0 0.325} sense_amp:MPBL2 =SAQB}
     {=DINB write_driver:MNI =VSS}
@@ -569,21 +538,20 @@ set strips {
     {=SAQ sense_amp:MPBR2 {=VDD 0 0.325} sense_amp:MPBR1 =mid}
 }
 set measuring 1
-set buffer_length [lindex [chain n x 0.0 $n_middle [lindex $strips 0]] 2]
-set inverter_length [lindex [chain n x 0.0 $n_middle [lindex $strips 2]] 2]
+set buffer_length [lindex [chain n x 0.0 $n_middle [lindex $buffer_strips 0]] 2]
+set inverter_length [lindex [chain n x 0.0 $n_middle [lindex $buffer_strips 2]] 2]
 set measuring 0
 set side_start [expr {$centre - $buffer_length - 0.27 - $inverter_length / 2.0}]
 set inverter_start [expr {$centre - $inverter_length / 2.0}]
 set starts [list $side_start $inverter_start [expr {$centre + $inverter_length / 2.0 + 0.27}]]
 
-foreach start $starts {n_items p_items} $strips {
+foreach start $starts {n_items p_items} $buffer_strips {
     lappend buffer_rows [list [chain n x $start $n_middle $n_items] [chain p x $start $p_middle $p_items]]
 }
 
-# buffer strips: drains of the first stage joined through the gap, the
-# second stage's gate contact beside them, the output on metal2
+# SAQB and SAQ buffers
 set first_pad_y [expr {$p_middle + $p_width / 2.0 + 0.32 + 0.03}]
-foreach index {0 2} first_net {latb lat} inner_net {midb mid} out_net {SAQB SAQ} {
+foreach index {0 2} first_net {latb lat} out_net {SAQB SAQ} {
     lassign [lindex $buffer_rows $index] n_row p_row
     set outer [expr {$index == 0 ? 0 : 2}]
     set output [expr {$index == 0 ? 2 : 0}]
@@ -600,7 +568,7 @@ foreach index {0 2} first_net {latb lat} inner_net {midb mid} out_net {SAQB SAQ}
         [expr {$p_middle - [lindex $p_gate 3] / 2.0}]
     wire locali 0.17 [list $inner_x $gap_y $x $gap_y]
 
-    # first stage: gate poly through the gap, contact above the p row
+    # first stage, contact above the p row
     lassign [gate_of $n_row $first_gate] - along length
     rect poly [expr {$along - $length / 2.0}] $n_middle [expr {$along + $length / 2.0}] $p_middle
     set shift [expr {$inner_x - $along}]
@@ -608,7 +576,7 @@ foreach index {0 2} first_net {latb lat} inner_net {midb mid} out_net {SAQB SAQ}
     set first_pad($first_net) [gate_pad p x $p_middle [gate_of $p_row $first_gate] 1 $reach 1 $shift]
     mcon {*}$first_pad($first_net)
 
-    # output to its metal2 line
+    # output line
     set out_x [lindex [terminal $n_row $output] 1]
     foreach row [list $n_row $p_row] middle [list $n_middle $p_middle] {
         mcon $out_x $middle
@@ -617,11 +585,11 @@ foreach index {0 2} first_net {latb lat} inner_net {midb mid} out_net {SAQB SAQ}
     set line_x($out_net) $out_x
     set line_ys($out_net) [list $n_middle $p_middle]
 
-    # supplies to the tap rows
+    # VSS strap
     contact_strap x [terminal $n_row 1] $buffer_tap_y
 }
 
-# data inverter: DIN contact jogged beside the gate into the gap
+# data inverter, DIN contact in the gap
 lassign [lindex $buffer_rows 1] n_row p_row
 set dinb_x [lindex [terminal $n_row 0] 1]
 contact_strap x [terminal $n_row 0] $gap_y
@@ -641,7 +609,7 @@ via1 $dinb_x $n_middle
 set line_x(DINB) $dinb_x
 set line_ys(DINB) [list $n_middle]
 
-# write pads onto the data lines, the DINB via above the DIN via
+# write pads to the data lines, vias staggered
 foreach net {DINB DIN} rise {0.46 0.0} {
     lassign $write_pad($net) x y
     set y_via [expr {$y + $rise}]
@@ -666,8 +634,7 @@ foreach index {0 1 2} {
     contact_strap x [terminal $p_row 1] $tap_b_y
 }
 
-# the pmos band's one VDD via, on the SAQ buffer's strap below the latch
-# lines
+# the band's VDD via, below the latch lines
 set x [lindex [terminal [lindex [lindex $buffer_rows 2] 1] 1] 1]
 set y [expr {$p_middle + 0.5}]
 rect locali [expr {min($x, $vdd_line) - 0.085}] [expr {$y - 0.085}] [expr {max($x, $vdd_line) + 0.085}] [expr {$y + 0.085}]
@@ -675,7 +642,7 @@ mcon $vdd_line $y
 via1 $vdd_line $y
 lappend line_ys(VDD) $y
 
-# latch pair: gate contacts jogged over the far drains, crossed on metal1
+# latch pair, crossed above and below
 set cross_low_y [expr {$tap_b_y + 0.42}]
 set latch_middle [expr {$cross_low_y + 0.32 + $latch_width / 2.0}]
 set latch [centred_chain p x $centre $latch_middle {
@@ -696,11 +663,10 @@ tap_row n $tap_a_y [expr {$cell_x + 0.3}] [expr {$cell_x + 3.7}]
 rect locali [expr {$cell_x + 0.215}] [expr {$tap_a_y - 0.085}] [expr {$cell_x + 3.785}] [expr {$tap_a_y + 0.085}]
 edge_spines $tap_b_y $tap_a_y
 
-# Reset pair: SE contacts over the two outer drains, joined on metal1
-# where SE comes down the centre line, and VDD down to the tap row. The
-# SE vias sit on the inner ends of their li, clear of the latch lines.
-# Under the strip, SE passed nearer the upper crossing of the latch pair
-# than the lower one and gave lat 0.06 fF more of SE than latb.
+# Reset pair, VDD down to the tap row. SE contacts are over the strip, on
+# a metal1 bar where SE comes down the centre line. Under the strip, SE
+# came nearer the latch pair's upper crossing than its lower one and gave
+# lat 0.06 fF more of SE than latb.
 set reset_bottom [expr {$tap_a_y + 0.145 + 0.27}]
 set reset_middle [expr {$reset_bottom + $reset_width / 2.0}]
 set reset_top [expr {$reset_bottom + $reset_width}]
@@ -738,7 +704,9 @@ rect nwell 0.0 $well_bottom $column_width $well_top
 # one shape. Input gates take BL on the left and BLB on the right, and each
 # latch gate is contacted on the side of its net's line. The diffusion nets
 # run on metal1 lines over the stack, mirrored about the centre line and
-# all of one length.
+# all of one length. Every 0.1 fF between lat and latb, or xl and xr, is
+# about 3 to 4 mV of offset in this amplifier, so each pair is kept in
+# like surroundings.
 
 set inputs {}
 set latches {}
@@ -751,9 +719,10 @@ foreach key [lsort -dictionary [array names devices sense_amp,MNL*]] {
 if {[llength $inputs] % 2 != 0 || $inputs ne $latches} {
     error "sense_amp: input units {$inputs} and latch units {$latches} do not pair in groups of two"
 }
-# Drains that two units share are 0.58 um long, the length of the two
-# unshared drains in the schematic's junction areas, so that the schematic
-# columns carry the drawn load.
+# Drains that two units share are 0.45 um long rather than the least
+# 0.28, because the schematic gives every unit a drain of its own 0.29 um
+# long, and the schematic columns must carry the drawn x and tail loads
+# within 10%.
 set shared {0 0.45}
 set strips {}
 foreach {a b} $inputs {
@@ -843,16 +812,10 @@ foreach gate $stack_gates {
     }
 }
 
-# Latch lines down to the pmos and the buffers, both of one length. The
-# extraction still leaves latb about 0.1 fF heavier than lat, and every
-# 0.1 fF between them is about 4 mV of offset in the amplifier, so lat's
-# line runs on over the top dummy and tap row, which carry no signal, by
-# the length that balances the pair.
+# latch lines down to the pmos and the buffers, both of one length
 set latch_top [tcl::mathfunc::max {*}$span(latb)]
-set lat_trim_um 0.0
 foreach net {latb lat} {
-    set top [expr {$net eq "lat" ? $latch_top + $lat_trim_um : $latch_top}]
-    wire metal1 0.14 [list $stack_x($net) [lindex $first_pad($net) 1] $stack_x($net) $top]
+    wire metal1 0.14 [list $stack_x($net) [lindex $first_pad($net) 1] $stack_x($net) $latch_top]
     lassign $first_pad($net) x y
     wire metal1 0.14 [list $x $y $stack_x($net) $y]
 }
@@ -1047,10 +1010,10 @@ foreach key [array names placed] {
 # Save
 # ----------------------------------------------------------------------------
 
-if {[info exists env(LAYOUT_DEBUG)]} { source $root/build/scratch/vars.tcl }
 select top cell
+lassign [box size] width height
 box values 0 0 0 0
 save sram_column
 gds write sram_column
-puts "sram_column: [format %.2f $column_width] x [format %.2f [expr {$array_top + 0.2}]] um"
+puts "sram_column: [format %.2f $width] x [format %.2f $height] um"
 quit -noprompt
