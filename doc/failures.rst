@@ -105,6 +105,29 @@ what was changed. Run records are in ``runs/``.
    before the ramp node charges. The first trim_step measures found that
    pulse. Every edge is now taken after 2 ns, where CLK rises.
 
+2.11 Timer fed from a bias of four cell currents
+   The replica bias drew about 340 uA from CLK to SE in every read, a
+   third of the timer's energy. One replica stack and a half mirror now
+   feed a narrow reference (MND W 0.42), and the starving device is twelve
+   times wider (MNS W 5), so the stage keeps its current at 1.5 cell
+   currents of bias (``runs/timer_trim-20261226.txt``, attempt 1).
+
+2.12 Code 0 far from the row's rise on the drawn load
+   With the faster stage the decision at code 0 came 70 to 94 ps after the
+   selected row's half-supply point, 84 to 128 mV of split. The row copy
+   now holds three loads on and three fewer off
+   (``runs/timer_trim-20261226.txt``, attempts 1 to 3).
+
+2.13 First step of 29 mV on fs
+   Once code 0 met 1 sigma, its decision came before the row's half-supply
+   point, and the split grows as the square of the time while the row
+   rises, so the first step of one load added 28.9 mV on fs against 48.
+   The first code now switches three loads (attempt 4, 69 mV on fs).
+
+2.14 Row still high when trim_step stopped
+   At ss and the trim condition the row of codes 6 and 7 fell after the
+   deck's 4.4 ns stop, and its edge measure failed. The deck runs to 5 ns.
+
 3. Column
 ---------
 
@@ -172,6 +195,20 @@ what was changed. Run records are in ``runs/``.
    Input units of W 0.75 um cut the read energy from 7.66 to 7.29 pJ, but
    the redrawn column gave an offset sigma of 15.5 mV at ss. The units are
    back at W 1.5 um (``runs/read_energy-20261225.txt``).
+
+3.12 PCB left 5 mV on the drawn pair
+   column_balance gave BLB - BL of 5.04 mV at ss 0.4 ns after PCB rose,
+   because PCB's track ran beside BLB's in the precharge row's channel
+   (0.37 fF to BLB, 0.18 fF to BL). PCB beside BL and BLB on either side
+   still gave 3.46 mV, because BLB's stubs crossed it. PCB on the row's
+   first track, which every stub crosses alike, gives 0.31 mV at ss and
+   0.28 mV at tt (0.17 and 0.19 fF).
+
+3.13 Start-up taken as the PCB edge
+   The first column_balance run found PCB's half-supply point at 0.3 ps,
+   on the buffer's start-up pulse, and took the offset before the
+   precharge had settled. PCB is now released at 3 ns and its edge
+   measured after 2 ns.
 
 4. Macro
 --------
