@@ -111,6 +111,15 @@ crossings: netlists cells
 	signoff validate $(CROSSINGS)
 	signoff run $(CROSSINGS) -j 2 --out build/crossings-budgets/run
 
+# Read energy of macro_typical split over one supply source for each block,
+# and for the groups of the timer and the schematic columns. One macro run at
+# tt through a scratch configuration (about 8 CPU minutes and 2.7 GB).
+ENERGY_BLOCKS := build/energy_blocks
+
+.PHONY: energy_blocks
+energy_blocks: netlists cells layout
+	$(PYTHON) scripts/energy_blocks.py run --out $(ENERGY_BLOCKS)
+
 # ----------------------------------------------------------------------------
 # Datasheet plots, from the records in runs/ and two short runs
 # ----------------------------------------------------------------------------

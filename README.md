@@ -133,7 +133,9 @@ CI and recorded in runs/: `make sweeps` runs the bit-cell sizing sweep,
 the shortest bench of each block at the crossings of ss and ff with both
 supply ends and both temperatures, and `make plots` remakes the datasheet's
 plots from the records in runs/ (it reruns the butterfly and one short
-macro read).
+macro read). `make energy_blocks` reruns macro_typical at tt with every
+block, and the groups of the timer and the schematic columns, on a supply
+source of its own, and prints their read energy against energy_pj.
 
 ## 3. Sign-off
 
