@@ -41,6 +41,19 @@ PJ = 1e-12
 # Groups inside the blocks that the energy budget splits one level deeper.
 # An instance that matches no pattern gets a group of its own name.
 GROUPS = {
+    "ctrl": (
+        ("data_latches",  r"xld\d+|xldgate"),
+        ("input_latches", r"xlce|xlwe|xla\d+"),
+        ("hold",          r"xhold"),
+        ("pcb_buffer",    r"xpcb"),
+        ("phase_gates",   r"xwlen|xwen|xwenbuf|xrden|xbiasn|xbias"),
+    ),
+    "row_decoder": (
+        ("address",   r"xainv\d+"),
+        ("predecode", r"xnpa\d+|xopa\d+|xnpb\d+|xipb\d+"),
+        ("rows",      r"xsel\d+|xdrv\d+"),
+        ("dummy_row", r"xndpb|xidpb|xseld|xdrvd|xdummy\d+"),
+    ),
     "se_timer": (
         ("bias",       r"xbias|xstop\d*"),
         ("stage",      r"xstage|xcap\d+|xinv\d+|xand\d+|xor\d+|xtherm\d+|xcomp\d+"),

@@ -214,7 +214,9 @@ def prepared(tmp_path_factory):
 def test_made_up_project_blocks_and_rows(prepared):
     _, _, sources = prepared
     assert [source.name for source in sources] == [
-        "vsup_xctrl",
+        "vsup_xctrl_hold", "vsup_xctrl_pcb_buffer", "vsup_xctrl_input_latches", "vsup_xctrl_data_latches",
+        "vsup_xctrl_phase_gates",
+        "vsup_xdec_address", "vsup_xdec_predecode", "vsup_xdec_rows", "vsup_xdec_dummy_row",
         "vsup_xtimer_bias", "vsup_xtimer_stage", "vsup_xtimer_copy", "vsup_xtimer_se_driver",
         "vsup_xtimer_cut_driver", "vsup_xtimer_xnew", "vsup_xtimer_mhold",
         "vsup_xcol0_cells", "vsup_xcol0_precharge", "vsup_xcol0_write", "vsup_xcol0_sense",
@@ -222,6 +224,7 @@ def test_made_up_project_blocks_and_rows(prepared):
         "vsup_xcol1", "vsup_xdout0", "vsup_xspare", "vsup_cdecap"]
     rows = {source.name: source.row for source in sources}
     assert rows["vsup_xdout0"] == "latches"
+    assert rows["vsup_xctrl_data_latches"] == "ctrl" and rows["vsup_xdec_dummy_row"] == "decoder"
     assert rows["vsup_xcol1"] == "drawn"
     assert rows["vsup_xcol0_precharge"] == "precharge"
     assert rows["vsup_xcol0_xkeeper"] == "sram_column_sch_xkeeper"
@@ -230,6 +233,9 @@ def test_made_up_project_blocks_and_rows(prepared):
     assert members["bias"] == ["xbias", "xstop1"]
     assert members["stage"] == ["xstage", "xinv0"]
     assert members["copy"] == ["xcopy", "xcload1"]
+    members = {source.group: source.members for source in sources if source.block == "xdec"}
+    assert members == {"address": ["xainv0"], "predecode": ["xnPB0"], "rows": ["xsel0", "xdrv0"],
+                       "dummy_row": ["xdrvd", "xdummy0"]}
 
 
 def test_made_up_deck_saves_every_source(prepared):
@@ -273,6 +279,10 @@ def test_the_project_netlists_split(tmp_path):
     assert {f"xdout{bit}" for bit in range(pattern.BITS)} <= blocks
     timer = {source.group for source in sources if source.block == "xtimer"}
     assert {"bias", "stage", "copy", "se_driver", "cut_driver"} <= timer
+    control = {source.group for source in sources if source.block == "xctrl"}
+    assert {"hold", "pcb_buffer", "input_latches", "data_latches", "phase_gates"} <= control
+    decoder = {source.group for source in sources if source.block == "xdec"}
+    assert decoder == {"address", "predecode", "rows", "dummy_row"}
     for source in sources:
         if source.cell == "sram_column_sch":
             assert source.group in ("precharge", "write", "sense", "cells"), source.name
@@ -430,12 +440,14 @@ def test_check_prints_figures_and_a_table(tmp_path, capsys, prepared):
     write_file(tmp_path / "run.dat", synthetic([vector.lower() for vector in vectors], amps))
     result = energy_blocks.check(tmp_path / "run.dat", out / "sources.json", VDD, tmp_path / "table.md")
     printed = capsys.readouterr().out
-    assert f"energy_xtimer_bias_pj = {pulse_pj(2e-5):.5f}" in printed
-    assert f"row_timer_pj = {pulse_pj(sum(amps[1:8])):.4f}" in printed
+    assert f"energy_xtimer_bias_pj = {pulse_pj(1e-4):.5f}" in printed
+    assert f"row_timer_pj = {pulse_pj(sum(amps[9:16])):.4f}" in printed
+    assert f"row_ctrl_pj = {pulse_pj(sum(amps[0:5])):.4f}" in printed
     difference = re.search(r"(?m)^difference_pct = (\S+)$", printed)
     assert difference and abs(float(difference.group(1))) < 1e-3
     table = (tmp_path / "table.md").read_text()
     assert "Timer by group." in table and "xnew" in table and "cdecap" in table
+    assert "ctrl by group." in table and "Row decoder and dummy row by group." in table
     assert result["sum_pj"] == pytest.approx(pulse_pj(sum(amps)), rel=1e-9)
 
 

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* blocks.spice: made-up timer and columns for the energy split tests
+* blocks.spice: made-up blocks for the energy split tests
 * ----------------------------------------------------------------------------
 
 .subckt se_timer START SE CUT VDD VSS
@@ -16,6 +16,23 @@ xnew    RAMP NEW VDD VSS             se_driver
 mhold   RAMP EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1
 + ad='int((nf+1)/2) * W/nf * 0.29' nf=1
 .ends se_timer
+
+.subckt ctrl CLK A0 D0 PCB AL0 DIN0 VDD VSS
+xhold   CLK VSS VSS VDD VDD HOLD       sky130_fd_sc_hd__buf_1
+xpcb    HOLD VSS VSS VDD VDD PCB       sky130_fd_sc_hd__buf_8
+xla0    A0 HOLD VSS VSS VDD VDD AL0    sky130_fd_sc_hd__dlxtn_1
+xld0    D0 HOLD VSS VSS VDD VDD DIN0   sky130_fd_sc_hd__dlxtn_1
+xwlen   CLK PCB VSS VSS VDD VDD WLEN   sky130_fd_sc_hd__and2_4
+.ends ctrl
+
+.subckt row_decoder AL0 WLEN WL0 DWL VDD VSS
+xainv0  AL0 AL0B VDD VSS            inv
+xnPB0   AL0B WLEN PB0N VDD VSS      nand2
+xsel0   PB0N WLEN SEL0N VDD VSS     nand2
+xdrv0   SEL0N WL0 VDD VSS           wl_driver
+xdrvd   WLEN DWL VDD VSS            wl_driver
+xdummy0 VDD VSS DWL VDD VSS         bitcell
+.ends row_decoder
 
 .subckt sram_column_sch PCB SE SAQ VDD VSS
 xcell0  BL BLB WL0 VDD VSS             bitcell
