@@ -28,13 +28,19 @@ vbench vdd_b 0 {vdd}
 * Stimulus
 * ----------------------------------------------------------------------------
 
-* CLK rises at 2 ns and 12 ns. Data rises before the first edge and falls
-* before the second, and each change is taken back after the edge, so a
-* latch that is still open loses the value.
-vclk  clk_s  0 pwl(0 0  2n 0  2.1n {vdd}  7n {vdd}  7.1n 0  12n 0  12.1n {vdd})
+* CLK rises at 2, 9 and 14 ns. A, D and WE rise before the first edge (a
+* write), A and D fall before the second (a write) and WE falls before the
+* third (a read). Each change is taken back after its edge, so a latch that
+* is still open loses the value. Between the first two edges WE is low for
+* a while, and the data latches must then hold DIN although D is low.
+vclk  clk_s  0 pwl(0 0  2n 0  2.1n {vdd}  4.5n {vdd}  4.6n 0  9n 0  9.1n {vdd}  11.5n {vdd}  11.6n 0
++                 14n 0  14.1n {vdd})
 vdata data_s 0 pwl(0 0  {2n - lead_rise} 0  {2.1n - lead_rise} {vdd}  {2n + hold_rise} {vdd}
-+                 {2.1n + hold_rise} 0  8n 0  8.1n {vdd}  {12n - lead_fall} {vdd}  {12.1n - lead_fall} 0
-+                 {12n + hold_fall} 0  {12.1n + hold_fall} {vdd})
++                 {2.1n + hold_rise} 0  6.5n 0  6.6n {vdd}  {9n - lead_fall} {vdd}  {9.1n - lead_fall} 0
++                 {9n + hold_fall} 0  {9.1n + hold_fall} {vdd})
+vwe   we_s   0 pwl(0 0  {2n - lead_rise} 0  {2.1n - lead_rise} {vdd}  {2n + hold_rise} {vdd}
++                 {2.1n + hold_rise} 0  6.5n 0  6.6n {vdd}  {14n - lead_fall} {vdd}  {14.1n - lead_fall} 0
++                 {14n + hold_fall} 0  {14.1n + hold_fall} {vdd})
 vce   ce_s   0 {vdd}
 
 xbclk clk_s vss vss vdd_b vdd_b clk sky130_fd_sc_hd__buf_8
@@ -59,7 +65,7 @@ xbd12  data_s vss vss vdd_b vdd_b d12  sky130_fd_sc_hd__buf_2
 xbd13  data_s vss vss vdd_b vdd_b d13  sky130_fd_sc_hd__buf_2
 xbd14  data_s vss vss vdd_b vdd_b d14  sky130_fd_sc_hd__buf_2
 xbd15  data_s vss vss vdd_b vdd_b d15  sky130_fd_sc_hd__buf_2
-xbwe   data_s vss vss vdd_b vdd_b we   sky130_fd_sc_hd__buf_2
+xbwe   we_s   vss vss vdd_b vdd_b we   sky130_fd_sc_hd__buf_2
 
 * the timer and dummy row stay low, so the latches close on CLK alone
 vdwl   dwl   0 0
@@ -177,7 +183,7 @@ xrden  rden biasen rdload vss vdd vss delay_stage
 xbias  biasen vss vbn vdd vss delay_bias
 
 .ic v(xctrl.hold)=0
-.tran 10p 15.2n
+.tran 10p 17.2n
 .save v(rden) v(wen) v(clk) v(a0) v(al0) v(al1) v(al2) v(al3) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7) v(din8) v(din9) v(din10) v(din11) v(din12) v(din13) v(din14) v(din15) v(wel) v(xctrl.hold)
 
 * ----------------------------------------------------------------------------
@@ -188,10 +194,12 @@ xbias  biasen vss vbn vdd vss delay_bias
 * lead before the edge, from -0.3 ns to 2 ns, with the change taken back
 * 0.5 ns after it; then, with a 2 ns lead, the time after the edge at which
 * the change is taken back, from -0.2 ns to 0.5 ns. A direction counts as
-* taken when every latched output is past 90% of its swing 3 ns after the
-* edge, and the enable that the old WE would give (RDEN into a write, WEN
-* into a read) stays below 10% of the supply. Setup and hold are then timed
-* at the pins, CLK at half the supply against A0 at half the supply.
+* taken when every latched output is past 90% of its swing 2.4 ns after its
+* edge (3 ns for WE's fall), and the enable that the old WE would give
+* (RDEN into the write, WEN into the read) stays below 10% of the supply.
+* The falling direction is A and D at the second edge and WE at the third.
+* Setup and hold are then timed at the pins, CLK at half the supply against
+* A0 at half the supply.
 .control
 let hi = 0.9 * vsup
 let lo = 0.1 * vsup
@@ -255,55 +263,76 @@ repeat 24
   end
   reset
   run
-  meas tran v_al0 find v(al0) at=5n
-  meas tran v_al1 find v(al1) at=5n
-  meas tran v_al2 find v(al2) at=5n
-  meas tran v_al3 find v(al3) at=5n
-  meas tran v_din0 find v(din0) at=5n
-  meas tran v_din1 find v(din1) at=5n
-  meas tran v_din2 find v(din2) at=5n
-  meas tran v_din3 find v(din3) at=5n
-  meas tran v_din4 find v(din4) at=5n
-  meas tran v_din5 find v(din5) at=5n
-  meas tran v_din6 find v(din6) at=5n
-  meas tran v_din7 find v(din7) at=5n
-  meas tran v_din8 find v(din8) at=5n
-  meas tran v_din9 find v(din9) at=5n
-  meas tran v_din10 find v(din10) at=5n
-  meas tran v_din11 find v(din11) at=5n
-  meas tran v_din12 find v(din12) at=5n
-  meas tran v_din13 find v(din13) at=5n
-  meas tran v_din14 find v(din14) at=5n
-  meas tran v_din15 find v(din15) at=5n
-  meas tran v_wel find v(wel) at=5n
-  meas tran rden_peak max v(rden) from=2n to=5n
+  meas tran v_al0 find v(al0) at=4.4n
+  meas tran v_al1 find v(al1) at=4.4n
+  meas tran v_al2 find v(al2) at=4.4n
+  meas tran v_al3 find v(al3) at=4.4n
+  meas tran v_din0 find v(din0) at=4.4n
+  meas tran v_din1 find v(din1) at=4.4n
+  meas tran v_din2 find v(din2) at=4.4n
+  meas tran v_din3 find v(din3) at=4.4n
+  meas tran v_din4 find v(din4) at=4.4n
+  meas tran v_din5 find v(din5) at=4.4n
+  meas tran v_din6 find v(din6) at=4.4n
+  meas tran v_din7 find v(din7) at=4.4n
+  meas tran v_din8 find v(din8) at=4.4n
+  meas tran v_din9 find v(din9) at=4.4n
+  meas tran v_din10 find v(din10) at=4.4n
+  meas tran v_din11 find v(din11) at=4.4n
+  meas tran v_din12 find v(din12) at=4.4n
+  meas tran v_din13 find v(din13) at=4.4n
+  meas tran v_din14 find v(din14) at=4.4n
+  meas tran v_din15 find v(din15) at=4.4n
+  meas tran v_wel find v(wel) at=4.4n
+  meas tran rden_peak max v(rden) from=2n to=4.4n
   let pass[0] = (rden_peak lt lo) and (v_al0 gt hi) and (v_al1 gt hi) and (v_al2 gt hi) and (v_al3 gt hi) and (v_din0 gt hi) and (v_din1 gt hi) and (v_din2 gt hi) and (v_din3 gt hi) and (v_din4 gt hi) and (v_din5 gt hi) and (v_din6 gt hi) and (v_din7 gt hi) and (v_din8 gt hi) and (v_din9 gt hi) and (v_din10 gt hi) and (v_din11 gt hi) and (v_din12 gt hi) and (v_din13 gt hi) and (v_din14 gt hi) and (v_din15 gt hi) and (v_wel gt hi)
-  meas tran v_al0 find v(al0) at=15n
-  meas tran v_al1 find v(al1) at=15n
-  meas tran v_al2 find v(al2) at=15n
-  meas tran v_al3 find v(al3) at=15n
-  meas tran v_din0 find v(din0) at=15n
-  meas tran v_din1 find v(din1) at=15n
-  meas tran v_din2 find v(din2) at=15n
-  meas tran v_din3 find v(din3) at=15n
-  meas tran v_din4 find v(din4) at=15n
-  meas tran v_din5 find v(din5) at=15n
-  meas tran v_din6 find v(din6) at=15n
-  meas tran v_din7 find v(din7) at=15n
-  meas tran v_din8 find v(din8) at=15n
-  meas tran v_din9 find v(din9) at=15n
-  meas tran v_din10 find v(din10) at=15n
-  meas tran v_din11 find v(din11) at=15n
-  meas tran v_din12 find v(din12) at=15n
-  meas tran v_din13 find v(din13) at=15n
-  meas tran v_din14 find v(din14) at=15n
-  meas tran v_din15 find v(din15) at=15n
-  meas tran v_wel find v(wel) at=15n
-  meas tran wen_peak max v(wen) from=12n to=15n
-  let pass[1] = (wen_peak lt lo) and (v_al0 lt lo) and (v_al1 lt lo) and (v_al2 lt lo) and (v_al3 lt lo) and (v_din0 lt lo) and (v_din1 lt lo) and (v_din2 lt lo) and (v_din3 lt lo) and (v_din4 lt lo) and (v_din5 lt lo) and (v_din6 lt lo) and (v_din7 lt lo) and (v_din8 lt lo) and (v_din9 lt lo) and (v_din10 lt lo) and (v_din11 lt lo) and (v_din12 lt lo) and (v_din13 lt lo) and (v_din14 lt lo) and (v_din15 lt lo) and (v_wel lt lo)
+  meas tran g_din0 find v(din0) at=6.4n
+  meas tran g_din1 find v(din1) at=6.4n
+  meas tran g_din2 find v(din2) at=6.4n
+  meas tran g_din3 find v(din3) at=6.4n
+  meas tran g_din4 find v(din4) at=6.4n
+  meas tran g_din5 find v(din5) at=6.4n
+  meas tran g_din6 find v(din6) at=6.4n
+  meas tran g_din7 find v(din7) at=6.4n
+  meas tran g_din8 find v(din8) at=6.4n
+  meas tran g_din9 find v(din9) at=6.4n
+  meas tran g_din10 find v(din10) at=6.4n
+  meas tran g_din11 find v(din11) at=6.4n
+  meas tran g_din12 find v(din12) at=6.4n
+  meas tran g_din13 find v(din13) at=6.4n
+  meas tran g_din14 find v(din14) at=6.4n
+  meas tran g_din15 find v(din15) at=6.4n
+  let held = 1 and (g_din0 gt hi) and (g_din1 gt hi) and (g_din2 gt hi) and (g_din3 gt hi) and (g_din4 gt hi) and (g_din5 gt hi) and (g_din6 gt hi) and (g_din7 gt hi) and (g_din8 gt hi) and (g_din9 gt hi) and (g_din10 gt hi) and (g_din11 gt hi) and (g_din12 gt hi) and (g_din13 gt hi) and (g_din14 gt hi) and (g_din15 gt hi)
+  meas tran v_al0 find v(al0) at=11.4n
+  meas tran v_al1 find v(al1) at=11.4n
+  meas tran v_al2 find v(al2) at=11.4n
+  meas tran v_al3 find v(al3) at=11.4n
+  meas tran v_din0 find v(din0) at=11.4n
+  meas tran v_din1 find v(din1) at=11.4n
+  meas tran v_din2 find v(din2) at=11.4n
+  meas tran v_din3 find v(din3) at=11.4n
+  meas tran v_din4 find v(din4) at=11.4n
+  meas tran v_din5 find v(din5) at=11.4n
+  meas tran v_din6 find v(din6) at=11.4n
+  meas tran v_din7 find v(din7) at=11.4n
+  meas tran v_din8 find v(din8) at=11.4n
+  meas tran v_din9 find v(din9) at=11.4n
+  meas tran v_din10 find v(din10) at=11.4n
+  meas tran v_din11 find v(din11) at=11.4n
+  meas tran v_din12 find v(din12) at=11.4n
+  meas tran v_din13 find v(din13) at=11.4n
+  meas tran v_din14 find v(din14) at=11.4n
+  meas tran v_din15 find v(din15) at=11.4n
+  meas tran v_wel find v(wel) at=17n
+  meas tran wen_peak max v(wen) from=14n to=17n
+  let pass[1] = (wen_peak lt lo) and (v_wel lt lo) and (v_al0 lt lo) and (v_al1 lt lo) and (v_al2 lt lo) and (v_al3 lt lo) and (v_din0 lt lo) and (v_din1 lt lo) and (v_din2 lt lo) and (v_din3 lt lo) and (v_din4 lt lo) and (v_din5 lt lo) and (v_din6 lt lo) and (v_din7 lt lo) and (v_din8 lt lo) and (v_din9 lt lo) and (v_din10 lt lo) and (v_din11 lt lo) and (v_din12 lt lo) and (v_din13 lt lo) and (v_din14 lt lo) and (v_din15 lt lo)
   if within = 0
     if (pass[0] = 0) or (pass[1] = 0)
       echo "error: inputs not taken at the easy end of the range, phase $&phase"
+      let failed = 1
+    end
+    if held = 0
+      echo "error: the data latches followed D while WE was low, phase $&phase"
       let failed = 1
     end
   end

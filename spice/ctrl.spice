@@ -21,37 +21,44 @@
 
 * ROWEN falls only after the predecoded lines have taken every row down, so
 * holding on it keeps PCB high until no word line can be open.
-* or3_4: 22 latch gates plus the PCB buffer input
+* or3_4: six latch gates, the data latch enable and the PCB buffer input
 xhold   CLK DWL ROWEN VSS VSS VDD VDD HOLD  sky130_fd_sc_hd__or3_4
-* buf_8: 48 precharge gates and about 20 fF of wire
-xpcb    HOLD VSS VSS VDD VDD PCB      sky130_fd_sc_hd__buf_8
+* buf_6: 48 precharge gates and sixteen column shares of wire, about 0.16 pF
+xpcb    HOLD VSS VSS VDD VDD PCB      sky130_fd_sc_hd__buf_6
+
+* The data latches open only while WE is high at the pin, so a read does
+* not clock them. Their last write value stays on DIN, where only the
+* disabled write stacks see it. DEN is one NOR stage behind HOLD, which
+* adds little to the hold time.
+* nor2b_2: sixteen latch gates
+xldgate HOLD WE VSS VSS VDD VDD DEN sky130_fd_sc_hd__nor2b_2
 
 * ----------------------------------------------------------------------------
-* Input latches, transparent while HOLD is low
+* Input latches, transparent while HOLD is low, data latches while DEN is high
 * ----------------------------------------------------------------------------
 
-xlce    CE  HOLD VSS VSS VDD VDD CEL  sky130_fd_sc_hd__dlxtn_1
-xlwe    WE  HOLD VSS VSS VDD VDD WEL  sky130_fd_sc_hd__dlxtn_1
-xla0    A0  HOLD VSS VSS VDD VDD AL0  sky130_fd_sc_hd__dlxtn_1
-xla1    A1  HOLD VSS VSS VDD VDD AL1  sky130_fd_sc_hd__dlxtn_1
-xla2    A2  HOLD VSS VSS VDD VDD AL2  sky130_fd_sc_hd__dlxtn_1
-xla3    A3  HOLD VSS VSS VDD VDD AL3  sky130_fd_sc_hd__dlxtn_1
-xld0    D0  HOLD VSS VSS VDD VDD DIN0  sky130_fd_sc_hd__dlxtn_1
-xld1    D1  HOLD VSS VSS VDD VDD DIN1  sky130_fd_sc_hd__dlxtn_1
-xld2    D2  HOLD VSS VSS VDD VDD DIN2  sky130_fd_sc_hd__dlxtn_1
-xld3    D3  HOLD VSS VSS VDD VDD DIN3  sky130_fd_sc_hd__dlxtn_1
-xld4    D4  HOLD VSS VSS VDD VDD DIN4  sky130_fd_sc_hd__dlxtn_1
-xld5    D5  HOLD VSS VSS VDD VDD DIN5  sky130_fd_sc_hd__dlxtn_1
-xld6    D6  HOLD VSS VSS VDD VDD DIN6  sky130_fd_sc_hd__dlxtn_1
-xld7    D7  HOLD VSS VSS VDD VDD DIN7  sky130_fd_sc_hd__dlxtn_1
-xld8    D8  HOLD VSS VSS VDD VDD DIN8  sky130_fd_sc_hd__dlxtn_1
-xld9    D9  HOLD VSS VSS VDD VDD DIN9  sky130_fd_sc_hd__dlxtn_1
-xld10   D10 HOLD VSS VSS VDD VDD DIN10 sky130_fd_sc_hd__dlxtn_1
-xld11   D11 HOLD VSS VSS VDD VDD DIN11 sky130_fd_sc_hd__dlxtn_1
-xld12   D12 HOLD VSS VSS VDD VDD DIN12 sky130_fd_sc_hd__dlxtn_1
-xld13   D13 HOLD VSS VSS VDD VDD DIN13 sky130_fd_sc_hd__dlxtn_1
-xld14   D14 HOLD VSS VSS VDD VDD DIN14 sky130_fd_sc_hd__dlxtn_1
-xld15   D15 HOLD VSS VSS VDD VDD DIN15 sky130_fd_sc_hd__dlxtn_1
+xlce    CE  HOLD  VSS VSS VDD VDD CEL   sky130_fd_sc_hd__dlxtn_1
+xlwe    WE  HOLD  VSS VSS VDD VDD WEL   sky130_fd_sc_hd__dlxtn_1
+xla0    A0  HOLD  VSS VSS VDD VDD AL0   sky130_fd_sc_hd__dlxtn_1
+xla1    A1  HOLD  VSS VSS VDD VDD AL1   sky130_fd_sc_hd__dlxtn_1
+xla2    A2  HOLD  VSS VSS VDD VDD AL2   sky130_fd_sc_hd__dlxtn_1
+xla3    A3  HOLD  VSS VSS VDD VDD AL3   sky130_fd_sc_hd__dlxtn_1
+xld0    D0  DEN   VSS VSS VDD VDD DIN0  sky130_fd_sc_hd__dlxtp_1
+xld1    D1  DEN   VSS VSS VDD VDD DIN1  sky130_fd_sc_hd__dlxtp_1
+xld2    D2  DEN   VSS VSS VDD VDD DIN2  sky130_fd_sc_hd__dlxtp_1
+xld3    D3  DEN   VSS VSS VDD VDD DIN3  sky130_fd_sc_hd__dlxtp_1
+xld4    D4  DEN   VSS VSS VDD VDD DIN4  sky130_fd_sc_hd__dlxtp_1
+xld5    D5  DEN   VSS VSS VDD VDD DIN5  sky130_fd_sc_hd__dlxtp_1
+xld6    D6  DEN   VSS VSS VDD VDD DIN6  sky130_fd_sc_hd__dlxtp_1
+xld7    D7  DEN   VSS VSS VDD VDD DIN7  sky130_fd_sc_hd__dlxtp_1
+xld8    D8  DEN   VSS VSS VDD VDD DIN8  sky130_fd_sc_hd__dlxtp_1
+xld9    D9  DEN   VSS VSS VDD VDD DIN9  sky130_fd_sc_hd__dlxtp_1
+xld10   D10 DEN   VSS VSS VDD VDD DIN10 sky130_fd_sc_hd__dlxtp_1
+xld11   D11 DEN   VSS VSS VDD VDD DIN11 sky130_fd_sc_hd__dlxtp_1
+xld12   D12 DEN   VSS VSS VDD VDD DIN12 sky130_fd_sc_hd__dlxtp_1
+xld13   D13 DEN   VSS VSS VDD VDD DIN13 sky130_fd_sc_hd__dlxtp_1
+xld14   D14 DEN   VSS VSS VDD VDD DIN14 sky130_fd_sc_hd__dlxtp_1
+xld15   D15 DEN   VSS VSS VDD VDD DIN15 sky130_fd_sc_hd__dlxtp_1
 
 * ----------------------------------------------------------------------------
 * Access phases
