@@ -119,8 +119,9 @@ crossings: netlists cells
 	signoff run $(CROSSINGS) -j 2 --out build/crossings-budgets/run
 
 # Read energy of macro_typical split over one supply source for each block,
-# and for the groups of the timer and the schematic columns. One macro run at
-# tt through a scratch configuration (about 8 CPU minutes and 2.7 GB).
+# and for the groups of ctrl, the decoder, the timer and the schematic
+# columns. One macro run at tt through a scratch configuration (about 10 CPU
+# minutes and 2.7 GB).
 ENERGY_BLOCKS := build/energy_blocks
 
 .PHONY: energy_blocks

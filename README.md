@@ -134,8 +134,9 @@ the shortest bench of each block at the crossings of ss and ff with both
 supply ends and both temperatures, and `make plots` remakes the datasheet's
 plots from the records in runs/ (it reruns the butterfly and one short
 macro read). `make energy_blocks` reruns macro_typical at tt with every
-block, and the groups of the timer and the schematic columns, on a supply
-source of its own, and prints their read energy against energy_pj.
+block, and the groups of ctrl, the row decoder, the timer and the
+schematic columns, on a supply source of its own, and prints their read
+energy against energy_pj.
 
 ## 3. Sign-off
 
