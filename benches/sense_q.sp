@@ -37,23 +37,53 @@ xrblb blb_src blb vss sky130_fd_pr__res_high_po w=0.35 l=10.5
 vse  se_s 0 pwl(0 0  1n 0  1.1n {vdd}  2.5n {vdd}  2.6n 0  4n 0  4.1n {vdd}  5.5n {vdd}  5.6n 0)
 xbse se_s vss vss vdd_b vdd_b se sky130_fd_sc_hd__buf_8
 
-* the other 15 tails on SE, as gate loads of the same size
+* the other 15 amplifiers on SE: tail and the two reset PMOS, as gate loads
 xtail0  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl0  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr0  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 xtail1  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl1  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr1  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 xtail2  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl2  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr2  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 xtail3  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl3  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr3  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 xtail4  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl4  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr4  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 xtail5  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl5  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr5  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 xtail6  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl6  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr6  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 xtail7  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl7  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr7  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 xtail8  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl8  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr8  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 xtail9  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl9  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr9  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 xtail10 vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl10 vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr10 vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 xtail11 vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl11 vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr11 vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 xtail12 vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl12 vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr12 vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 xtail13 vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl13 vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr13 vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 xtail14 vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
-cwire_se se vss 20f
+xrstl14 vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr14 vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+cwire_se se vss {(15 * wire_se + 5) * 1e-15}
 
 * ----------------------------------------------------------------------------
 * Column, output latch and the macro's Q load
