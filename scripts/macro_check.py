@@ -503,7 +503,6 @@ def report(data, names, vdd):
                 raise CheckError(f"the second read has {figures['read_pulses'][-1]} SE pulses, not 1")
             lines.append(f"reread_bits = {figures['bits']}")
             lines.append(f"reread_second_bits = {figures['read_bits'][-1]}")
-            lines.append(f"reread_access_ns = {figures['access_ns']:.4f}")
         else:
             lines.append(f"{name}_bits = {figures['bits']}")
         if name in ("march", "long_clock"):

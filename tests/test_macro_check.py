@@ -574,9 +574,6 @@ def test_second_read_scores_its_bits():
     sequence = pattern.reread()
     lines = macro_check.report(timed_run(sequence), ["reread"], VDD)
     assert "reread_second_bits = 16" in lines and "reread_bits = 32" in lines
-    # Q moves 1.5 ns after each CLK rise in the ideal macro
-    access = next(line for line in lines if line.startswith("reread_access_ns = "))
-    assert float(access.split(" = ")[1]) == pytest.approx(1.5, abs=0.03)
 
 
 def test_second_read_that_flips_a_bit_loses_it():
