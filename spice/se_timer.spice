@@ -87,12 +87,12 @@ xcload3  RAMPC VDD VSS  trim_cap
 xcload4  RAMPC VDD VSS  trim_cap
 xcload5  RAMPC VDD VSS  trim_cap
 xcload6  RAMPC VDD VSS  trim_cap
+xcload7  RAMPC VDD VSS  trim_cap
+xcload8  RAMPC VDD VSS  trim_cap
 
-* Three loads on, and three fewer off, hold the rows back so that SE's decision
-* at code 0 comes shortly after the selected row's half-supply point.
-xcextra1  RAMPC VSS VSS  trim_cap
-xcextra2  RAMPC VSS VSS  trim_cap
-xcextra3  RAMPC VSS VSS  trim_cap
+* One load on, and one fewer off, holds the rows back so that SE's decision
+* at code 0 comes as the selected row starts to open.
+xcextra  RAMPC VSS VSS  trim_cap
 
 xcdriver  RAMPC ROWEN VDD VSS  se_driver
 xcdummy   RAMPC CUTC VDD VSS   cut_driver
