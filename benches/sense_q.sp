@@ -7,10 +7,6 @@
 
 .option num_threads=1
 
-* The schematic column's wire list still names inl and inr, which this
-* amplifier lacks, so those caps float. A 1 TOhm shunt on every node keeps
-* the operating point from going singular.
-.option rshunt=1e12
 .csparam vsup = {vdd}
 
 * ----------------------------------------------------------------------------
