@@ -125,7 +125,7 @@ def measure(condition):
                   "    meas tran vbn_end find v(xdut.xtimer.vbn) at=$&t_tail",
                   "    if vbn_dwl <= 0 or vbn_end <= 0", "      echo \"error: no bias sample\"", "      quit 1",
                   "    end",
-                  "    let short_dwl = (vbn_end - vbn_dwl)/vbn_end*100",
+                  "    let short_dwl = abs(vbn_end - vbn_dwl)/vbn_end*100",
                   "    echo \"vbn_short_dwl_pct = $&short_dwl\"",
                   "  end"]
     elif condition == "corner":

@@ -21,13 +21,13 @@ C {lab_pin.sym} 180 -60 0 0 {name=l9 lab=X1}
 C {lab_pin.sym} 220 -90 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 220 -30 0 0 {name=l11 lab=X2}
 C {lab_pin.sym} 220 -60 0 0 {name=l12 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=MN2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=MN2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {timed edge falls here} 240 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 60 0 0 {name=l13 lab=X1}
 C {lab_pin.sym} 220 30 0 0 {name=l14 lab=X2}
 C {lab_pin.sym} 220 90 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 220 60 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=MP3 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=MP3 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {four predecode gates and their wire} 440 -80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 -60 0 0 {name=l17 lab=X2}
 C {lab_pin.sym} 420 -90 0 0 {name=l18 lab=VDD}
