@@ -13,7 +13,8 @@ import macro_deck  # noqa: E402
 import macro_energy  # noqa: E402
 import pattern  # noqa: E402
 
-TYPICAL_TRIM = 3
+# The code that the trim search chooses for both dice of sign-off at tt
+TYPICAL_TRIM = 2
 
 # The longest word-line pulse holds the read's cells under disturb longest.
 REREAD_TRIM = 7
