@@ -729,19 +729,21 @@ def main(argv=None):
     # Transistor runs: the macro on the drawn column at the predicted code,
     # and at any other code asked for
     own = by_condition[(vdd, temp)]
-    codes = ([predicted] if corner in AGREEMENT_CORNERS else []) + [code for code in extra if code != predicted]
+    judged = corner in AGREEMENT_CORNERS
+    codes = [predicted] if judged else []
+    codes += [code for code in extra if code not in codes]
     for code in codes:
         model_delay = own["delays"][code]
         model_split = float(own["split"](model_delay))
         macro = agreement(workdir, design, header, code, vdd)
-        name = "" if code == predicted else f"_code{code}"
+        name = "" if judged and code == predicted else f"_code{code}"
         print(f"model_delay{name}_ps = {model_delay:.2f}")
         if "delay" in macro:
             print(f"macro_delay{name}_ps = {macro['delay']:.2f}")
         print(f"model_split{name}_mv = {model_split:.2f}")
         print(f"transistor_split{name}_mv = {macro['split']:.2f}")
         print(f"transistor_bit_line_split{name}_mv = {macro['bit_lines']:.2f}")
-        if code == predicted:
+        if judged and code == predicted:
             print(f"split_error_pct = {error_model.error_pct(model_split, macro['split']):.2f}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
