@@ -290,3 +290,155 @@ below say what was built against each finding.
        trim_step_at_trim is missed (listed). At ss the setup is -0.022 ns
        and the hold 0.104 ns, against the 1.5 ns and 0.5 ns of the
        constraints (``runs/block_budgets-20261225.txt``).
+
+5. Findings of the review of the drawn column, the trim and the model
+---------------------------------------------------------------------
+
+The circuit with its drawn column 15 was reviewed by simulation. The rows
+below say what was built against each finding, with the status at the
+runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - 18
+     - The fifteen schematic columns carried half the drawn column's load,
+       so the energy and the split were optimistic.
+     - serious
+     - Every schematic column carries the drawn column's wire on every
+       net, typed out from the C-only extraction by spice/gen_netlists.py
+       (spice/column_loads.py), and the lines that cross the array carry
+       sixteen shares. The macro's own estimates cover only what lies
+       outside the array.
+     - Own row column_load_match (every net within 10%): 8.12% worst (xl)
+       on the compact column (``runs/column_layout-20261226.txt``). Every
+       macro figure below is taken on these loads.
+   * - 19
+     - The isolated sense inputs held a fifth of the bit-line split at the
+       tail's onset and resolved 50 mV in 0.81 ns at ss.
+     - serious
+     - A StrongARM with its input units directly on BL and BLB, latch
+       nodes reset only (``runs/sense_amp-20261226.txt``). split_mv is
+       taken at the amplifier's inputs, where a replica of its tail
+       reaches 1% of its current, and names its column.
+     - macro_typical prints input_split_ratio, 1.0 on column 15 (the
+       inputs are the bit lines). sense_resolve is 0.417 ns at ss against
+       0.3 (listed), the offset sigma at most 12 mV at every corner, the
+       kick on the high bit line 126 to 275 mV against 100 (listed), and
+       the amplifier draws 86 to 104 fC a read against 60.
+   * - 20
+     - The timer took a third of the read energy, and the stated cause of
+       the miss was wrong.
+     - serious
+     - The bias at 1.5 cell currents instead of 4, CUT and CUTC on a small
+       driver, D latches opened only in writes, a lighter output latch and
+       PCB buffer, and a compact column (SE 3.39 fF of wire a column). A
+       per-block energy run gives each block's share.
+     - ``runs/energy_blocks-20261226.txt``: the blocks sum to energy_pj.
+       read_energy stays missed (listed with the block that misses).
+   * - 21
+     - The trim's first steps were dead and its later steps twice too
+       coarse.
+     - serious
+     - The row copy holds the rows back one load, and the first code
+       switches three loads, so code 0 is decided as the row starts to
+       open and every step adds at least 6 sigma.
+     - trim_step on column 15 at tt and ss: code 0 at 5.3 and 3.9 mV,
+       least step 120 and 98 mV at the trim condition; on all five
+       processes every step is at least 73 mV
+       (``runs/timer_trim-20261226.txt``, attempt 6).
+   * - 22
+     - model_agreement compared the model with the run it was fitted on.
+     - serious
+     - The model is fitted on a column read with the drawn load and a
+       decoder-like word-line edge, and judged against a separate macro
+       run on the drawn column at the predicted code.
+     - model_agreement at tt; the model against the macro at every code on
+       tt and ss in ``runs/model-20261226.txt``.
+   * - 23
+     - The drawn column started every read with 4.8 mV of offset from PCB.
+     - serious
+     - PCB takes the precharge row's first track, then in the compact
+       column one line that crosses BL and BLB alike.
+     - Own row pcb_balance of column_balance (sram_column.toml): 0.27 mV
+       at tt and 0.21 mV at ss against 1 mV
+       (``runs/column_layout-20261226.txt``).
+   * - 24
+     - Lesser findings: split_mv without its column, the quarter-supply
+       point not being the tail's onset at ss, command_bench.py's own
+       1800 s cut-off, and the stated cause of the energy miss.
+     - minor
+     - trimmed_read prints split_column, the split is taken at the
+       replica tail's onset, command_bench.py leaves the time-out to
+       signoff, and the pending row and the datasheet state the measured
+       cause.
+     - Tests of macro_check.py (decision instant, column, both orders) and
+       of command_bench.py.
+
+6. Findings of the review of the plan for the third phase
+---------------------------------------------------------
+
+The changed plan was reviewed by reading. The rows below say what was
+built against each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - 25
+     - The code-0 target asked for a split of at most 1 sigma and a
+       decision near the word line's 90% point, which cannot both hold.
+     - serious
+     - Code 0 is set by its split alone.
+     - Own row trim_code0_split, at most 8 mV on tt and ss: 5.3 and 3.9 mV.
+   * - 26
+     - A step of 4.5 to 7 sigma did not survive process and temperature.
+     - serious
+     - Every step at least 6 sigma (48 mV) on every process, the first
+       one three loads.
+     - Own row trim_step_at_trim (at least 48 mV, tt and ss) and the five
+       processes in ``runs/timer_trim-20261226.txt``; trim_step prints the
+       same-die loss at 85 C at the median die's code (hot_loss_pct).
+   * - 27
+     - The energy budget could not be reached from the measured parts.
+     - serious
+     - Per-column wire targets, a compact column, and the savings of
+       finding 20.
+     - Wire of the compact column: SE 3.39 fF (target 5), PCB 1.25 (2.5),
+       x 1.87 (4), latch 4.91 (5); the amplifier's inputs are the bit
+       lines. read_energy is listed.
+   * - 28
+     - The model's d(c) and split_mv were timed to different instants.
+     - serious
+     - d(c) runs to the decision instant of split_mv, a copy of the tail
+       at 1% of its current, with SE on sixteen amplifiers and the drawn
+       wire.
+     - model_agreement as above.
+   * - 29
+     - The write and precharge budgets fail once the bit line doubles.
+     - serious
+     - Write stacks W 3 (from 1.5), precharge pull-ups 1.4 um and
+       equaliser 0.7 um, WEN buffered.
+     - write_edge 0.235 ns and precharge_restore 1.840 ns at ss on the
+       drawn-load column of 16.7 um (``runs/column_loads-20261226.txt``);
+       both run again in every sign-off.
+   * - 30
+     - Lesser findings: no DWL or CUT net in the drawn column, a crossing
+       line counted twice, CI at 240 to 247 CPU minutes.
+     - minor
+     - Each column carries its share of a crossing line, the macro's
+       estimates keep DWL, CUT and the lines outside the array, and .ci/run
+       keeps six sign-off jobs, which leaves at least 4 GB free.
+     - column_load bench; .ci/run prints its CPU time, and a macro run
+       holds at most 2.68 GB (``runs/bench_memory-20261226.txt``).
