@@ -327,11 +327,13 @@ runs named.
        nodes reset only (``runs/sense_amp-20261226.txt``). split_mv is
        taken at the amplifier's inputs, where a replica of its tail
        reaches 1% of its current, and names its column.
-     - macro_typical prints input_split_ratio, 1.0 on column 15 (the
+     - macro_typical prints input_split_ratio, 1.000 on column 15 (the
        inputs are the bit lines). sense_resolve is 0.417 ns at ss against
-       0.3 (listed), the offset sigma at most 12 mV at every corner, the
-       kick on the high bit line 126 to 275 mV against 100 (listed), and
-       the amplifier draws 86 to 104 fC a read against 60.
+       0.3 (listed). The offset sigma on the extracted column is 10.1 to
+       11.3 mV against 12 (designed for 9; 9.3 to 9.8 mV on the schematic).
+       The kick on the high bit line is 274 mV in macro_typical against 100
+       (listed), and the amplifier draws 86 to 104 fC a read against 60
+       (``runs/signoff-20261226.txt``, ``runs/sense_amp-20261226.txt``).
    * - 20
      - The timer took a third of the read energy, and the stated cause of
        the miss was wrong.
@@ -341,7 +343,9 @@ runs named.
        PCB buffer, and a compact column (SE 3.39 fF of wire a column). A
        per-block energy run gives each block's share.
      - ``runs/energy_blocks-20261226.txt``: the blocks sum to energy_pj.
-       read_energy stays missed (listed with the block that misses).
+       read_energy is 7.93 pJ at tt and TRIM 2, from 11.73 pJ on the
+       drawn loads before the changes, and stays missed (listed with the
+       block that misses).
    * - 21
      - The trim's first steps were dead and its later steps twice too
        coarse.
@@ -349,18 +353,22 @@ runs named.
      - The row copy holds the rows back one load, and the first code
        switches three loads, so code 0 is decided as the row starts to
        open and every step adds at least 6 sigma.
-     - trim_step on column 15 at tt and ss: code 0 at 5.3 and 3.9 mV,
-       least step 120 and 98 mV at the trim condition; on all five
-       processes every step is at least 73 mV
-       (``runs/timer_trim-20261226.txt``, attempt 6).
+     - trim_step on column 15 at tt and ss: code 0 at 1.97 and 0.55 mV,
+       least step 122 and 98 mV at the trim condition
+       (``runs/signoff-20261226.txt``); on all five processes every step is
+       at least 73 mV (``runs/timer_trim-20261226.txt``, attempt 6).
+       bitline_split with the goal split_over_offset: 90.4 mV least (fs),
+       8.0 sigma, goal met; trim_step_over_offset 9.2, goal met.
    * - 22
      - model_agreement compared the model with the run it was fitted on.
      - serious
      - The model is fitted on a column read with the drawn load and a
        decoder-like word-line edge, and judged against a separate macro
        run on the drawn column at the predicted code.
-     - model_agreement at tt; the model against the macro at every code on
-       tt and ss in ``runs/model-20261226.txt``.
+     - model_agreement 1.73 % at tt (``runs/signoff-20261226.txt``); the
+       model against the macro at every code on tt and ss is within -6.1 to
+       +3.1 % from code 2 up and +10.9 % at code 1 on tt
+       (``runs/model-20261226.txt``).
    * - 23
      - The drawn column started every read with 4.8 mV of offset from PCB.
      - serious
@@ -401,15 +409,18 @@ built against each finding.
        decision near the word line's 90% point, which cannot both hold.
      - serious
      - Code 0 is set by its split alone.
-     - Own row trim_code0_split, at most 8 mV on tt and ss: 5.3 and 3.9 mV.
+     - Own row trim_code0_split, at most 8 mV on tt and ss: 1.97 and
+       0.55 mV (``runs/signoff-20261226.txt``).
    * - 26
      - A step of 4.5 to 7 sigma did not survive process and temperature.
      - serious
      - Every step at least 6 sigma (48 mV) on every process, the first
        one three loads.
-     - Own row trim_step_at_trim (at least 48 mV, tt and ss) and the five
-       processes in ``runs/timer_trim-20261226.txt``; trim_step prints the
-       same-die loss at 85 C at the median die's code (hot_loss_pct).
+     - Own row trim_step_at_trim (at least 48 mV, tt and ss): 122 and
+       98 mV, and the five processes in ``runs/timer_trim-20261226.txt``.
+       trim_step prints the same-die loss from the trim condition to 85 C
+       at the median die's code 2: 24.7 % on tt and 21.7 % on ss, which
+       leaves 275 and 230 mV (``runs/signoff-20261226.txt``).
    * - 27
      - The energy budget could not be reached from the measured parts.
      - serious
@@ -424,15 +435,16 @@ built against each finding.
      - d(c) runs to the decision instant of split_mv, a copy of the tail
        at 1% of its current, with SE on sixteen amplifiers and the drawn
        wire.
-     - model_agreement as above.
+     - model_agreement as above; the macro's and the model's delays agree
+       within 6 ps at every code on tt and ss.
    * - 29
      - The write and precharge budgets fail once the bit line doubles.
      - serious
      - Write stacks W 3 (from 1.5), precharge pull-ups 1.4 um and
        equaliser 0.7 um, WEN buffered.
-     - write_edge 0.235 ns and precharge_restore 1.840 ns at ss on the
-       drawn-load column of 16.7 um (``runs/column_loads-20261226.txt``);
-       both run again in every sign-off.
+     - write_edge 0.192 ns and precharge_restore 0.893 ns at ss, the worst
+       of five corners, on the compact column's loads
+       (``runs/signoff-20261226.txt``).
    * - 30
      - Lesser findings: no DWL or CUT net in the drawn column, a crossing
        line counted twice, CI at 240 to 247 CPU minutes.
