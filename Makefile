@@ -142,14 +142,14 @@ energy_blocks: netlists cells layout
 # The butterfly reruns cell_snm at tt without mismatch, and the read waveform
 # is one 40 ns macro run (about 2 CPU minutes and 2.7 GB). The failure plot
 # needs the model's record, so it runs last and fails until that exists.
-MODEL_RECORD  := runs/model-20261226.txt
+MODEL_RECORD  := runs/model_final-20261226.txt
 WAVEFORM_DATA := build/plots/read_waveform/run/spec/read_waveform/tt/read_waveform.dat
 
 plots: netlists cells layout
 	$(PYTHON) scripts/plot_butterfly.py --simulate build/plots/butterfly doc/bitcell_butterfly.png
 	$(PYTHON) scripts/plot_read_waveform.py simulate build/plots/read_waveform
 	$(PYTHON) scripts/plot_read_waveform.py plot $(WAVEFORM_DATA) doc/read_waveform.png
-	$(PYTHON) scripts/plot_trim.py split runs/signoff-timing-20261225.txt doc/trim_split.png \
+	$(PYTHON) scripts/plot_trim.py split runs/signoff-20261226.txt doc/trim_split.png \
 	    $(if $(wildcard $(MODEL_RECORD)),--model $(MODEL_RECORD))
 	$(PYTHON) scripts/plot_trim.py failure $(MODEL_RECORD) doc/trim_failure.png
 

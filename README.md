@@ -10,10 +10,11 @@ cell current. The selected row is enabled through ROWEN, a rise-only copy
 of the timer's code-0 path, so only the trim loads set the bit-line split
 at SE. A 3-bit code on the TRIM pins adds switched loads to the starved
 stage, and production test sets that code once per die at 1.62 V and 27 C.
-CUT, a twin of the SE driver, ends the selected row soon after SE, and the
-sense amplifier's inputs are isolated from the bit lines while SE is high.
-Column 15 is drawn in Magic, and the macro simulates it from its C-only
-extraction.
+CUT, driven from the same ramp as SE, ends the selected row soon after SE.
+The StrongARM sense amplifier has its input units on the bit lines.
+Column 15 is drawn in Magic at the bit cell's 4.0 um pitch, and the macro
+simulates it from its C-only extraction. The other fifteen columns carry
+the drawn column's wire on every net.
 
 The block diagram below shows one access.
 
@@ -38,7 +39,7 @@ The block diagram below shows one access.
           |                |                         | SE
 +---------v----------------v-------------------------v-----+
 | 16 x sram_column: 16 bitcell, precharge, write_driver,   |
-|   StrongARM sense_amp with isolated inputs (col 15 drawn)|
+|   StrongARM sense_amp on the bit lines (col 15 drawn)    |
 +---------------------------+------------------------------+
                             | SAQ, SAQB [15:0]
                      +------v------+
@@ -52,62 +53,61 @@ doc/design_review.rst.
 
 ## 1. Results
 
-Every figure below is from ngspice on the transistor-level netlists with
-estimated wire loads, except that column 15 of the macro and the column of
-sense_offset simulate the C-only extraction of the drawn column. Those rows
-are marked "extracted" (values.csv labels every row "schematic", because
-the other blocks are not drawn; the cells.spice of each run holds the
-extraction). The run that made each figure is named in the last column
+Every figure below is from ngspice on the transistor-level netlists. Column
+15 of the macro and the column of sense_offset simulate the C-only
+extraction of the drawn column, and the fifteen schematic columns carry
+the drawn column's wire on every net (column_load, within 8.1%). Those
+rows are marked "extracted" (values.csv labels every row "schematic",
+because the other blocks are not drawn; the cells.spice of each run holds
+the extraction). The run that made each figure is named in the last column
 (files in runs/).
 
 | Row | Limit | Figure | Corners | Run |
 |---|---|---|---|---|
-| function_typical (extracted) | 512 of 512 bits | 512 | tt, TRIM 3 | signoff-timing-20261225 |
-| function_corners (extracted) | 512 of 512 bits | 512 in each of 10 dice | all five, 2 dice each | signoff-timing-20261225 |
-| read_access (extracted) | at most 4.5 ns | 3.01 ns worst (ss) | all five, 2 dice each | signoff-timing-20261225 |
-| bitline_split (extracted) | at least 0, 4 sigma (goal) | 10.8 mV least (sf), 1.50 sigma, goal missed | all five, 2 dice each | signoff-timing-20261225 |
-| sense_offset_sigma (extracted) | at most 12 mV | 5.85 to 7.25 mV | all five, 30 samples | signoff-timing-20261225 |
-| sense_offset_extracted | at most 12 mV | see sram_column.toml below | all five, 30 samples | signoff-timing-20261225 |
-| read_snm | mean - 3 sigma at least 60 mV | 127.2 mV (sf) | all five, 40 samples | signoff-timing-20261225 |
-| write_time | at most 1 ns | 0.311 ns | ss, 30 samples | signoff-timing-20261225 |
-| trim_step | deck, 8 codes at 4 conditions | tt, ss | 6.3 min at tt | 1 min, over | bench_cpu-20261225 |
-| read_energy (extracted) | at most 6 pJ | 7.81 pJ, missed | tt | signoff-timing-20261225 |
-| array_leakage (stretch) | at most 250 nA | 23.7 nA | ff, 85 C | signoff-timing-20261225 |
-| trim_code (extracted) | none | 2 to 4; 3 at tt | all five, 2 dice each | signoff-timing-20261225 |
-| trim_code0_split (own) | at most 16 mV | 0.0 mV | tt, 1.62 V, 27 C | signoff-timing-20261225 |
-| trim_step_at_trim (own) | at least 36 mV | 1.0 (tt), -0.3 mV (ss), missed | tt, ss at 1.62 V, 27 C | signoff-timing-20261225 |
-| word_line_cut, sense_cut (own) | at most 150 ps | 85 ps (ss), 68 ps (tt) | ss; tt | signoff-timing-20261225 |
-| trim_kick, sense_kick (own) | at most 100 mV | 68 mV, 51 mV | tt, ss; tt | signoff-timing-20261225 |
-| sense_delay_history (own) | within 2 ps | 0.09 ps | tt | signoff-timing-20261225 |
-| trim_monotonic (own) | 0 steps that do not rise | 0 | tt | signoff-timing-20261225 |
-| sense_resolve (own) | at most 0.3 ns | 0.81 ns, missed | ss | signoff-timing-20261225 |
-| model_agreement | at most 15 % | 0.03 % (9.4 % at ss, not judged there) | tt | model-20261225 |
-| model_code (stretch) | none | 3 at tt, ff and sf, 4 at ss and fs | all five | model-20261225 |
-| read_energy_pattern (own, extracted) | at most 6 pJ | 8.10 pJ for all ones, missed | tt, TRIM 3 | energy_pattern-20261225 |
-| input_setup, input_hold (own) | at most 1.5 ns, 0.5 ns | -0.022 ns, 0.104 ns | ss | block_budgets-20261225 |
-| timer_least_step (own) | at least 9.2 ps | 24.4 ps | tt | block_budgets-20261225 |
-| trim_search_agrees (own) | controller equals the search rule | 1 on all ten dice | all five, 2 dice each | trim_model_codes-20261225 |
+| function_typical (extracted) | 512 of 512 bits | 512 | tt, TRIM 2 | signoff-20261226 |
+| function_corners (extracted) | 512 of 512 bits | 512 in each of 10 dice | all five, 2 dice each | signoff-20261226 |
+| read_access (extracted) | at most 4.5 ns | 2.73 ns worst (ss) | all five, 2 dice each | signoff-20261226 |
+| read_access_stretch (extracted) | at most 3.0 ns | 2.73 ns worst (ss), met | all five, 2 dice each | signoff-20261226 |
+| bitline_split (extracted) | at least 0, 4 sigma (goal) | 90.4 mV least (fs, column 14), 8.0 sigma, goal met | all five, 2 dice each | signoff-20261226 |
+| sense_offset_sigma (extracted) | at most 12 mV | 10.1 to 11.3 mV | all five, 30 samples | signoff-20261226 |
+| read_snm | mean - 3 sigma at least 60 mV | 127.2 mV (sf) | all five, 40 samples | signoff-20261226 |
+| write_time | at most 1 ns | 0.369 ns | ss, 30 samples | signoff-20261226 |
+| trim_step | at least 0, 3 sigma (goal) | 104.4 mV at ss, 9.2 sigma, goal met | ss | signoff-20261226 |
+| read_energy (extracted) | at most 6 pJ | 7.93 pJ, missed | tt, TRIM 2 | signoff-20261226 |
+| read_energy_pattern (own, extracted) | at most 6 pJ | 8.22 pJ worst word, missed | tt, TRIM 2 | signoff-20261226 |
+| array_leakage (stretch) | at most 250 nA | 23.7 nA | ff, 85 C | signoff-20261226 |
+| model_agreement | at most 15 % | 1.73 % | tt | signoff-20261226 |
+| model_code (stretch) | none | 2 at every corner | all five | signoff-20261226 |
+| trim_code (extracted) | none | 1 to 2; 2 at tt | all five, 2 dice each | signoff-20261226 |
+| column_load_match (own) | every net within 10 % | 8.12 % (xl) | tt | signoff-20261226 |
+| pcb_balance (own, sram_column.toml) | at most 1 mV | 0.27 mV (tt), 0.21 mV (ss) | tt, ss | column_layout-20261226 |
+| trim_code0_split (own) | at most 8 mV | 1.97 mV (tt), 0.55 mV (ss) | 1.62 V, 27 C | signoff-20261226 |
+| trim_step_at_trim (own) | at least 48 mV | 122 mV (tt), 98 mV (ss) | 1.62 V, 27 C | signoff-20261226 |
+| trim_code6_split (own) | at least 32 mV | 725 mV (ss) | 1.62 V, 27 C | signoff-20261226 |
+| bias_settled (own) | at most 1 % | 2.39 % (tt), missed | tt, ss | signoff-20261226 |
+| word_line_cut, sense_cut (own) | at most 150 ps | 101 ps (ss), 68 ps (tt) | ss; tt | signoff-20261226 |
+| trim_kick, sense_kick (own) | at most 100 mV | 259 mV, 274 mV, missed | tt, ss; tt | signoff-20261226 |
+| sense_resolve (own) | at most 0.3 ns | 0.417 ns, missed | ss | signoff-20261226 |
+| q_edge (own) | at most 0.4 ns | 0.323 ns | ss | signoff-20261226 |
+| write_edge, precharge_restore (own) | at most 0.3 ns, 2 ns | 0.192 ns, 0.893 ns | worst of five (ss) | signoff-20261226 |
+| input_setup, input_hold (own) | at most 1.5 ns, 0.5 ns | 0.075 ns, 0.216 ns | ss | signoff-20261226 |
+| sense_delay_history (own) | within 2 ps | 0.21 ps | tt | signoff-20261226 |
+| trim_monotonic (own) | 0 steps that do not rise | 0 | tt | signoff-20261226 |
+| trim_search_agrees (own) | controller equals the search rule | 1 on all ten dice | all five, 2 dice each | signoff-20261226 |
 
-The model's predicted code is given below beside the self-test
-controller's choice for the two dice of sign-off at each corner, from one
-signoff run of both benches (runs/trim_model_codes-20261225.txt). The
-model's code is never below the controller's, and one above it on five of
-the ten dice, because it counts only the split at the tail's onset.
+The sense amplifier sees the whole bit-line split: macro_typical prints an
+input split over bit-line split of 1.000 on column 15, because its input
+units sit on the bit lines. Every die of sign-off first passed at code 1
+and chose code 2, except one ss die that passed at code 0 and chose code 1
+(175 mV of split). The model predicts code 2 at every corner. The model's
+split against the macro's at every code on tt and ss is recorded in
+runs/model-20261226.txt (within -6.1 to +3.1 % from code 2 up).
 
-| Corner | Model's predicted code | Controller's code, die 1 | Controller's code, die 2 |
-|---|---|---|---|
-| tt | 3 | 3 | 3 |
-| ss | 4 | 4 | 3 |
-| ff | 3 | 2 | 3 |
-| sf | 3 | 3 | 2 |
-| fs | 4 | 3 | 3 |
-
-The trim sweep (runs/trim_sweep-20261225.txt, 20 dice each at tt, ss and
-ff) chose codes 1 to 4, rejected no die, and read every pattern correctly.
-Seven of its 60 dice passed at code 0 and chose code 1, whose split at the
-tail's onset is near zero (listed). Rows that are not
-met or not built yet are listed in signoff/pending with their reasons. CI
-prints that list.
+The read energy by block at tt is in runs/energy_blocks-20261226.txt. The
+sixteen sense amplifiers, at 86 to 104 fC a read against the 60 fC of
+their budget, miss the most, then the timer and ctrl. The kick of the
+input units on the lighter compact bit line (274 mV) and the slow latch at
+ss are listed with the energy in signoff/pending, which CI prints.
 
 ## 2. Use
 
