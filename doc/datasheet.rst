@@ -11,16 +11,16 @@ Segmora 256-bit SRAM macro
 Segmora is a single-port static RAM of 16 words of 16 bits in SKY130, built
 from 6T cells with nfet_01v8 and pfet_01v8 devices for a 1.8 V supply. Each
 column has a PMOS precharge and equaliser, an NMOS write driver and a
-StrongARM sense amplifier whose inputs are isolated from the bit lines while
-it resolves. A 4-to-16 row decoder with 2:4 predecode drives the word
+StrongARM sense amplifier whose input units sit on the bit lines. A 4-to-16 row decoder with 2:4 predecode drives the word
 lines. Sense enable (SE) comes from a current-starved stage that is started
 by a dummy word line and biased by a replica of the cell's read stack, so
 the sense time follows the cell current over process and temperature. The
 selected row is enabled through a rise-only copy of that stage at code 0,
 so the split at SE is set by the trim loads alone. A 3-bit trim code adds
 up to seven switched loads to the stage, and production test chooses the
-code once per die. Column 15 is drawn, and its figures below come from its
-C-only extraction inside the macro.
+code once per die. Column 15 is drawn at the bit cell's 4.0 um pitch, and
+its figures below come from its C-only extraction inside the macro. The
+other fifteen columns carry the drawn column's wire on every net.
 
 The block diagram below shows the signal flow of one access.
 
@@ -46,7 +46,7 @@ The block diagram below shows the signal flow of one access.
              |                |                         | SE
    +---------v----------------v-------------------------v-----+
    | 16 x sram_column: 16 bitcell, precharge, write_driver,   |
-   |   StrongARM sense_amp with isolated inputs (col 15 drawn)|
+   |   StrongARM sense_amp on the bit lines (col 15 drawn)    |
    +---------------------------+------------------------------+
                                | SAQ, SAQB [15:0]
                         +------v------+
@@ -159,8 +159,9 @@ Array leakage is also taken on ff at 85 C.
 4.1 Read and write
 ~~~~~~~~~~~~~~~~~~
 
-CE, WE, A and D pass through latches that are transparent while CLK, DWL
-and the row enable are all low. The address is therefore decoded before the
+CE, WE and A pass through latches that are transparent while CLK, DWL and
+the row enable are all low. The D latches open under the same condition
+only while WE is high, so a read leaves them closed. The address is therefore decoded before the
 rising edge. While CLK is low the bit lines are precharged and every word
 line is low.
 
@@ -168,16 +169,16 @@ On the rising edge of CLK the latches close, the timer's bias turns on, the
 precharge turns off (PCB rises) and WLEN follows PCB. The dummy word line
 rises and starts the timer. The row enable (ROWEN) rises through the copy
 of the timer's code-0 path, and the selected word line follows it. In a
-read, SE rises after the coded delay and the sense amplifiers resolve
-while their inputs are isolated. CUT, a twin of the SE driver, rises with
-SE and takes the selected word line down, at most 85 ps after SE at ss
+read, SE rises after the coded delay and the sense amplifiers resolve the
+split on their bit lines. CUT, driven from the same ramp as SE, rises with
+SE and takes the selected word line down, at most 101 ps after SE at ss
 (section 6). The output
 latches capture, and Q holds until the next read. In a write, the write
 drivers pull one line of each pair low while the word line is high, and SE
 stays low. On the falling edge, WLEN and ROWEN fall and the precharge
 returns once DWL and ROWEN are low. SE falls only after the precharge has
-started, so the sense inputs reconnect to bit lines that the precharge
-holds.
+started, so the amplifiers reset while the precharge holds the bit
+lines.
 
 SE fires once per read however long CLK stays high.
 
@@ -206,10 +207,9 @@ read.
                      |<-----tacc---->|
 
 The input timing and the access time are given in the table below. The
-setup time is negative because the input latches close on a copy of CLK
+setup time is short because the input latches close on a copy of CLK
 delayed by an OR gate. The self-test controller is timed with the larger
-budgets of its flow, and its hold slack is 0.078 ns against them. The
-access of the 60 swept dice is given in section 5.3.
+budgets of its flow, and its hold slack is 0.079 ns against them.
 
 .. list-table::
    :header-rows: 1
@@ -222,13 +222,13 @@ access of the 60 swept dice is given in section 5.3.
    * - Input setup, A, D and WE to CLK, measured
      - tsu
      - ss
-     - -0.022 ns
-     - signoff-timing-20261225
+     - 0.075 ns
+     - signoff-20261226
    * - Input hold, A, D and WE after CLK, measured
      - th
      - ss
-     - 0.104 ns
-     - block_budgets-20261225
+     - 0.216 ns
+     - signoff-20261226
    * - Input setup, budget of the self-test controller's flow
      - tsu
      - every corner
@@ -247,13 +247,13 @@ access of the 60 swept dice is given in section 5.3.
    * - Access, CLK to Q, trimmed dice of sign-off (extracted)
      - tacc
      - every corner, 2 dice each
-     - 3.01 ns worst (ss)
-     - signoff-timing-20261225
+     - 2.73 ns worst (ss)
+     - signoff-20261226
    * - CLK high time, one SE pulse a read and 48 of 48 bits
      -
      - tt, 100 ns period
      - 49.9 ns
-     - signoff-timing-20261225
+     - signoff-20261226
 
 The benches change the inputs 1.0 ns after the falling edge of CLK, except
 macro_address, which changes them 0.5 ns after the rising edge and reads
@@ -342,99 +342,68 @@ run simulates noise.
 5.2 Split against code
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The bit-line split is taken where SE crosses a quarter of the supply,
-because the sense amplifier's tail starts to conduct there. It is signed
-toward the stored data. The rows are held back by about one code, so
-codes 0 and 1 leave almost no split there. At the trim condition the split
-grows by 33.7 mV (tt) and 31.1 mV (ss) from code 1 to code 2, to 34.7 mV
-and 30.8 mV, and by over 110 mV at every later step
-(runs/signoff-timing-20261225.txt). A die with small
-offsets can still pass at code 0, because the sense amplifier goes on
-integrating the split after its tail starts to conduct.
+The split is taken between the sense amplifier's inputs, which are the bit
+lines, at the decision instant: where a replica of the amplifier's tail on
+SE reaches 1% of its full current. It is signed toward the stored data.
+Code 0 is decided as the selected row starts to open, so it leaves at most
+2 mV at the trim condition on tt and ss. The first code switches three
+loads, because the split grows slowly while the row rises, and every later
+code one. At the trim condition the least step is 122 mV on tt and 98 mV on
+ss (runs/signoff-20261226.txt), and at least 73 mV on every process
+(runs/timer_trim-20261226.txt). From the trim condition to 1.62 V and
+85 C the split at code 2 loses 24.7% on tt and 21.7% on ss.
 
 .. figure:: trim_split.png
    :width: 100%
 
-   Bit-line split at the tail's onset against TRIM code, from trim_step
-   without mismatch on the tt and ss processes. The curves at 1.98 V, -40 C
-   and at 1.62 V, 85 C are the split at the trim condition plus the change
-   recorded for that condition. Dashed lines are the error model at each
-   corner's temperature. Runs: runs/signoff-timing-20261225.txt and
-   runs/model-20261225.txt.
+   Split at the decision instant against TRIM code, from trim_step on
+   column 15 without mismatch on the tt and ss processes. The curves at
+   1.98 V, -40 C and at 1.62 V, 85 C are the split at the trim condition
+   plus the change recorded for that condition. Dashed lines are the error
+   model at each corner's temperature. Runs: runs/signoff-20261226.txt and
+   runs/model_final-20261226.txt.
 
 5.3 Code distribution
 ~~~~~~~~~~~~~~~~~~~~~
 
-The trim sweep ran 20 dice at each of tt, ss and ff. Each die is one
-mismatch sample, trimmed as in 5.1 and then run through the pattern at its
-corner with its chosen code. The codes it found are given in the table
-below (runs/trim_sweep-20261225.txt). sf and fs were not swept.
-
-.. list-table::
-   :header-rows: 1
-
-   * - First passing code
-     - Chosen code
-     - tt
-     - ss
-     - ff
-   * - 0
-     - 1
-     - 1
-     - 1
-     - 5
-   * - 1
-     - 2
-     - 9
-     - 8
-     - 9
-   * - 2
-     - 3
-     - 10
-     - 10
-     - 6
-   * - 3
-     - 4
-     - 0
-     - 1
-     - 0
-   * - Rejected
-     -
-     - 0
-     - 0
-     - 0
-
-Every one of the 60 dice read the pattern correctly at its chosen code.
-The least split over all columns and reads was -2.1 mV at tt, 6.7 mV at
-ss and -5.8 mV at ff, each on a die that chose code 1, against an offset
-sigma of 6.37, 7.25 and 6.41 mV. Access was 1.93 to 1.99 ns at tt, 2.99
-to 3.18 ns at ss and 1.35 to 1.45 ns at ff.
+Every die of sign-off (two a corner at all five corners) first passed at
+code 1 and chose code 2, except one ss die that passed at code 0 and chose
+code 1. The split at the chosen code was 90.4 mV least (fs), 8.0 sigma of
+the worst offset sigma, and access 1.25 to 2.73 ns
+(runs/signoff-20261226.txt). The 20-die sweep at tt, ss and ff was not run
+again on this circuit in full; what was run is in
+runs/trim_sweep-20261226.txt, and the sweep of the previous circuit is in
+runs/trim_sweep-20261225.txt.
 
 5.4 Failure probability
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 An error model predicts the failure probability of a die at each code from
-block runs at the corner's process (runs/model-20261225.txt). A read of
-column 0 through ctrl, row_decoder and se_timer gives the bit-line slew S
-(the chord from 50 to 200 mV) and the onset t0 of the split after the word
-line's half-supply point, and the same run at every code gives d(c), the
-time from the word line at half supply to SE at a quarter supply. Sixteen
-seeded offset draws of the drawn column's sense amplifier give the offset
-sigma, and a .noise run of its input pair at the start of integration gives
-the noise, as an estimate over the 5 GHz bandwidth of a 100 ps window. The
-model then reads as follows, with s the root sum of squares of offset and
-noise and Q the normal tail probability.
+block runs at the corner's process (runs/model-20261226.txt). A column read
+with the drawn column's wire, its word line driven through copies of the
+decoder's own row gate and driver, gives the split against time after the
+word line's half-supply point. It is fitted with a slope S that starts at
+an opening time t_open as a square and joins a straight line at
+2 t0 - t_open with the same slope. A run of ctrl, row_decoder and se_timer
+with SE on sixteen amplifiers and their drawn wire gives d(c), the time
+from the word line at half supply to the decision instant at each code.
+Sixteen seeded offset draws of the drawn column's sense amplifier and a
+.noise run of its input pair give s, the root sum of squares of offset and
+noise. With Q the normal tail probability, the model reads as follows.
 
 ::
 
-   split(c) = S (d(c) - t0)
-   P(c)     = 1 - (1 - 2 Q(split(c) / s))^16
+   split(d) = 0                                          d < t_open
+            = S (d - t_open)^2 / (4 (t0 - t_open))       up to 2 t0 - t_open
+            = S (d - t0)                                 beyond
+   P(c)     = 1 - (1 - 2 Q(split(d(c)) / s))^16
 
 The predicted code is the first code at which the median die passes at the
 trim condition (P(c) at most 0.5), plus one guard step. The model's split
-at that code is compared with the transistor split of the same read path
-at the corner's own supply and temperature. The figures are given in the
-table below.
+at that code is compared with a separate transistor run of the macro on
+the drawn column, from which none of the model's parameters come. The
+figures are given in the table below (runs/signoff-20261226.txt; the
+transistor split at tt only, where the row is judged).
 
 .. list-table::
    :header-rows: 1
@@ -445,109 +414,77 @@ table below.
      - s (mV)
      - Predicted code
      - Model split (mV)
-     - Transistor split (mV)
+     - Macro split (mV)
      - Error
    * - tt
-     - 3.85
-     - 14.1
-     - 5.08
-     - 3
-     - 139.8
-     - 139.7
-     - 0.03 %
+     - 3.15
+     - 27.0
+     - 8.05
+     - 2
+     - 325.4
+     - 331.1
+     - 1.73 %
    * - ss
-     - 2.98
-     - 20.2
-     - 7.61
-     - 4
-     - 299.3
-     - 330.2
-     - 9.4 %
+     - 2.45
+     - 36.7
+     - 7.33
+     - 2
+     -
+     -
+     -
    * - ff
-     - 4.82
-     - 9.1
-     - 5.10
-     - 3
-     - 194.4
-     - 199.3
-     - 2.5 %
+     - 3.88
+     - 17.4
+     - 7.94
+     - 2
+     -
+     -
+     -
    * - sf
-     - 4.48
-     - 8.4
-     - 5.12
-     - 3
-     - 173.9
-     - 178.8
-     - 2.7 %
+     - 3.34
+     - 2.6
+     - 8.07
+     - 2
+     -
+     -
+     -
    * - fs
-     - 3.10
-     - 18.9
-     - 4.90
-     - 4
-     - 156.2
-     - 161.6
-     - 3.3 %
+     - 2.56
+     - 33.4
+     - 7.96
+     - 2
+     -
+     -
+     -
 
-The model takes the split at the tail's onset as all that the sense
-amplifier sees, so codes 0 and 1, whose SE comes before t0, fail for
-certain in the model. Transistor dice often pass at code 1, because the
-sense amplifier goes on integrating after its tail starts to conduct, so
-the model's code is about one step above the sweep's median die. Its
-failure probability per code is plotted below.
+Against the macro at every code the model is within -6.1 to +3.1 % from
+code 2 up on tt and ss, and +10.9 % at code 1 on tt
+(runs/model-20261226.txt). Before the word line opens the cells the
+model's split is zero. Its failure probability per code is plotted below.
 
 .. figure:: trim_failure.png
    :width: 100%
 
    Failure probability of a die against TRIM code from the error model, at
-   1.62, 1.80 and 1.98 V and each corner's temperature. Values below
-   1e-12 are drawn at 1e-12. Run: runs/model-20261225.txt.
+   1.62, 1.80 and 1.98 V and each corner's temperature, tt and ss. Values
+   below 1e-12 are drawn at 1e-12. Run: runs/model_final-20261226.txt.
 
 5.5 Predicted and chosen codes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model's predicted code is given in the table below beside the code
-that the self-test controller chose for the two dice of sign-off at each
-corner, from one run of both benches (runs/trim_model_codes-20261225.txt).
-The controller's choice is its RTL's, replayed on each die's probe table.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Model's predicted code
-     - Controller's code, die 1
-     - Controller's code, die 2
-   * - tt
-     - 3
-     - 3
-     - 3
-   * - ss
-     - 4
-     - 4
-     - 3
-   * - ff
-     - 3
-     - 2
-     - 3
-   * - sf
-     - 3
-     - 3
-     - 2
-   * - fs
-     - 4
-     - 3
-     - 3
-
-The model's code is never below the controller's, and it is one step above
-on five of the ten dice.
+The model predicts code 2 at every corner, and the self-test controller,
+replayed on each die's probe table, chose code 2 for nine of the ten dice
+of sign-off and code 1 for the tenth (ss, die 2), which passed at code 0
+(runs/signoff-20261226.txt).
 
 6. Characteristics
 ------------------
 
-The figures below are ngspice runs with estimated wire loads. Column 15 of
-the macro and the column of the offset bench simulate the C-only extraction
-of the drawn column, and rows that depend on them are marked extracted. The
-run named in each row is recorded in runs/.
+The figures below are ngspice runs. Column 15 of the macro and the column
+of the offset bench simulate the C-only extraction of the drawn column,
+and the other fifteen columns carry its wire on every net, so rows that
+depend on them are marked extracted. The run named in each row is
+recorded in runs/.
 
 .. list-table::
    :header-rows: 1
@@ -558,35 +495,45 @@ run named in each row is recorded in runs/.
      - Figure
      - Run
    * - Correct bits, checkerboard and inverse (extracted)
-     - tt, 1.8 V, 27 C, TRIM 3
+     - tt, 1.8 V, 27 C, TRIM 2
      - 512
      - 512
-     - signoff-timing-20261225
+     - signoff-20261226
    * - Correct bits, a different word in each row
      - tt, inputs 0.5 ns after CLK rises
      - 256
      - 256
-     - signoff-timing-20261225
-   * - Bit-line split at the tail's onset, trimmed (extracted)
+     - signoff-20261226
+   * - Split at the decision instant, trimmed (extracted)
      - every corner, 2 dice each
      - at least 0 (4 sigma goal)
-     - 10.8 mV least (sf), 1.50 sigma
-     - signoff-timing-20261225
+     - 90.4 mV least (fs), 8.0 sigma
+     - signoff-20261226
    * - Read energy per word (extracted)
-     - tt, 27 C, TRIM 3, checkerboard
+     - tt, 27 C, TRIM 2, checkerboard
      - 6 pJ
-     - 7.81 pJ (not met)
-     - signoff-timing-20261225
+     - 7.93 pJ (not met)
+     - signoff-20261226
    * - Sense-amplifier offset sigma (extracted)
      - every corner, 30 samples
      - 12 mV
-     - 7.25 mV worst (ss)
-     - signoff-timing-20261225
+     - 11.29 mV worst (tt)
+     - signoff-20261226
+   * - SE to SAQ with 50 mV on the bit lines
+     - ss
+     - 0.3 ns
+     - 0.417 ns (not met)
+     - signoff-20261226
+   * - Charge a read drawn by one sense amplifier
+     - ss; tt
+     - 60 fC (plan)
+     - 86.3 fC; 103.6 fC (not met)
+     - sense_amp-20261226
    * - Read SNM, mean less 3 sigma
      - every corner, 40 samples
      - 60 mV
      - 127.2 mV worst (sf)
-     - signoff-timing-20261225
+     - signoff-20261226
    * - Read SNM, no mismatch
      - tt, 1.8 V, 27 C
      - none
@@ -595,45 +542,46 @@ run named in each row is recorded in runs/.
    * - Write, word line to 10% of the rail
      - ss, 1.62 V, -40 C, 30 samples
      - 1 ns
-     - 0.311 ns worst
-     - signoff-timing-20261225
+     - 0.369 ns worst
+     - signoff-20261226
    * - Split added by one trim step, least
      - ss
      - 3 sigma of offset
-     - 0.3 mV, from code 0 to code 1 (not met)
-     - signoff-timing-20261225
+     - 104.4 mV, 9.2 sigma
+     - signoff-20261226
    * - Selected row falling after SE, worst code
      - ss
      - 0.15 ns
-     - 85 ps
-     - signoff-timing-20261225
-   * - High bit line moved by the sense amplifier, worst code
-     - tt, ss
+     - 101 ps
+     - signoff-20261226
+   * - High bit line moved by the sense amplifier
+     - tt (macro); tt, ss (trim_step)
      - 0.1 V
-     - 68 mV
-     - signoff-timing-20261225
+     - 274 mV; 259 mV (not met)
+     - signoff-20261226
    * - Array leakage
      - ff, 1.98 V, 85 C
      - 250 nA (stretch)
      - 23.7 nA
-     - signoff-timing-20261225
+     - signoff-20261226
    * - Model split against transistors at the predicted code
      - tt, 1.8 V, 27 C
      - 15 %
-     - 0.03 %
-     - model-20261225
+     - 1.73 %
+     - signoff-20261226
    * - Area of the drawn column 15 (sixteen cells and periphery)
-     - drawn layout
+     - drawn layout, 4.00 x 87.45 um
      - none
-     - 1767.3 um2
-     - column_area-20261225
+     - 350.8 um2
+     - column_layout-20261226
 
 The read energy depends on the word read and on the word read before it,
 because a Q output that rises draws its load's charge from the macro's
 supply. The energy of each word is given in the table below, from a run at
-tt, 1.8 V, 27 C and TRIM 3 that reads preset words, each read after its
-own inverse (runs/energy_pattern-20261225.txt, column 15 extracted). The
-limit is 6 pJ for every word, and the worst word, all ones, misses it.
+tt, 1.8 V, 27 C and TRIM 2 that reads preset words, each read after its
+own inverse (macro_energy in runs/signoff-20261226.txt, column 15
+extracted). The limit is 6 pJ for every word, and every word misses it.
+The energy of each block of a read is in runs/energy_blocks-20261226.txt.
 
 .. list-table::
    :header-rows: 1
@@ -643,13 +591,13 @@ limit is 6 pJ for every word, and the worst word, all ones, misses it.
      - Energy (pJ)
    * - 0x0000
      - 0xFFFF
-     - 7.41
+     - 7.54
    * - 0xFFFF
      - 0x0000
-     - 8.10 (worst)
+     - 8.22 (worst)
    * - 0x5555 and 0xAAAA
      - the other of the two
-     - 7.76
+     - 7.88
 
 The read butterfly of the bit cell is shown below. Both lobes are equal
 without mismatch, and the low node of a read rises to 236 mV.
@@ -661,15 +609,17 @@ without mismatch, and the low node of a read rises to 236 mV.
    both bit lines at VDD and no mismatch. The squares are the largest in
    each lobe. Run: runs/butterfly-20261225.txt.
 
-The drawn column is shown below. The bit cells are mirrored in pairs, and
-the sense amplifier's input and latch pairs are split into unit devices
-placed ABBA with a dummy at each end.
+The drawn column is shown below, cut into pieces side by side. It is as
+wide as the bit cell, 4.0 um, so every line that crosses the array crosses
+one full column. The bit cells are mirrored in pairs, and the sense
+amplifier's input and latch units are placed ABBA along one stack with a
+dummy gate at every strip end.
 
 .. figure:: sram_column_layout.png
    :width: 100%
 
    Layout of column 15, drawn by layout/sram_column.tcl and plotted by
-   ``make layout_plot``. Run: runs/column_area-20261225.txt.
+   ``make layout_plot``. Run: runs/column_layout-20261226.txt.
 
 7. Self-test controller
 -----------------------
@@ -685,15 +635,18 @@ controller's choice.
 8. Limitations
 --------------
 
-The read energy is above its limit for every word (section 6). The isolated
-sense inputs are pulled down with the tail in every read and recharged from
-the supply, and the trim and copy loads switch in every read. Codes 0 and 1
-leave almost no split at the tail's onset, so the first trim step is under
-1 mV there, and a die whose first passing code is 1 chooses code 2, whose
-split was 5.4 to 43.1 mV in the sweep of section 5.3. A die that passes at
-code 0 chooses code 1, with a split near zero at the tail's onset. The
-sense amplifier resolves 50 mV in 0.81 ns at ss against its 0.3 ns block
-budget (runs/block_budgets-20261225.txt). The error model takes the split at the tail's onset only, so it
-predicts a code about one step above the median die's. Noise is an
-estimate from .noise, and no transient run simulates it. signoff/pending
-lists each open item with its reason.
+The read energy is above its limit for every word (section 6). By block,
+the sixteen sense amplifiers miss most: each draws 86 to 104 fC a read
+against the 60 fC of its budget, in the reset of its latch, x and tail
+nodes, its latch PMOS and its two buffer stages. The timer and the control
+block follow, and the bit lines swing about 0.7 V at TRIM 2 because every
+trim step is sized on fs and is about twice that on tt. The sense
+amplifier resolves 50 mV in 0.417 ns at ss against its 0.3 ns budget,
+because latch units large enough for the offset limit regenerate slowly at
+-40 C. Its input units draw their channel charge from the bit lines as the
+tail falls, which moves the high bit line by up to 274 mV against 0.1 V.
+The timer's bias is 1.8 to 2.4% above its final value at the DWL edge, the
+same in every cycle. The 20-die trim sweep was not run again in full on
+this circuit (section 5.3). Noise is an estimate from .noise, and no
+transient run simulates it. signoff/pending lists each open item with its
+reason.
