@@ -210,6 +210,48 @@ what was changed. Run records are in ``runs/``.
    precharge had settled. PCB is now released at 3 ns and its edge
    measured after 2 ns.
 
+3.14 Stale wire caps left floating nodes
+   After the sense amplifier lost its isolated inputs, the schematic
+   column still hung wire caps on xsense.inl and xsense.inr. The operating
+   point of sense_q went singular, ngspice fell back to a transient start,
+   and Q never rose in the first read. The column's wire is now typed out
+   again from the redrawn column, which names only the amplifier's nets,
+   and gen_netlists.py fails when a net of the extraction is not in the
+   schematic.
+
+3.15 Latch nodes not reset within the cycle
+   With reset devices of W 0.42 or 1 um the latch nodes did not return to
+   VDD within 1.4 ns at ss, and the second read repeated the first
+   decision. The reset devices are W 1.5 um.
+
+3.16 Kick of the input units on the bit lines
+   With the input units on the bit lines their channels form as the tail
+   falls and draw about 8 fC a side from a bit line of about 30 fF, which
+   moved the high line by 200 mV at tt on the old column and 274 mV in the
+   macro on the compact one. Compensation devices on SE gave the charge
+   back too early and cost about 0.8 pJ a read, and units small enough for
+   0.1 V miss the offset limit. Not fixed; listed
+   (``runs/sense_amp-20261226.txt``).
+
+3.17 Compact column lighter than the schematic
+   With shared drains at their minimum, the compact column's x, tail and
+   write-stack nets were up to 34% lighter than the schematic, which gives
+   every device its own 0.29 um drain. Shared drains are drawn 0.45 um
+   (0.58 um in the write stack), which brings every net within 8.1%
+   (``runs/column_layout-20261226.txt``).
+
+3.18 Offset of 9.3 mV with no mismatch
+   The first compact layout left lat and latb with unequal load (drain
+   shapes, dummies and taps beside latb only, SE nearer one crossing), and
+   the amplifier moves 3 to 4 mV per 0.1 fF of imbalance. The strips were
+   split at lat, every strip end got a dummy and a tap row, SE comes in
+   above the reset pair, and supply vias left the latch lines. The offset
+   with no mismatch is at most 1.07 mV at every corner.
+
+3.19 Port label moved onto a via
+   Magic moved a port label placed on a via onto the via layer, and the
+   port was lost. Port labels are kept off vias.
+
 4. Macro
 --------
 
@@ -271,6 +313,25 @@ what was changed. Run records are in ``runs/``.
    these dice are outside the samples of sign-off
    (``runs/trim_sweep-20261225.txt``).
 
+4.9 Hold grew when the D latches were gated
+   An or2b in front of the D latches' enable added two stages to their
+   closing edge, and the hold at tt went from 0.076 to 0.248 ns. An or4b
+   from the hold gate's own inputs fixed the hold but opened the latches
+   through a four-high PMOS stack (setup 0.632 ns). High-active dlxtp
+   latches behind one nor2b stage give 0.075 ns setup and 0.216 ns hold at
+   ss (``runs/energy_blocks-20261226.txt``).
+
+4.10 ROWEN on the predecoders moved the rows
+   Gating ROWEN at the four predecoders instead of the sixteen row gates
+   opened the selected row about 50 ps earlier against SE at tt, two trim
+   steps, and delayed DWL by 116 to 245 ps. The decoder was left as it was
+   (``runs/energy_blocks-20261226.txt``).
+
+4.11 Kit cells missing from the command benches
+   After ctrl took buf_6, nor2b_2 and dlxtp_1 from the kit, trimmed_read
+   and model failed with "unknown subckt", because a command bench lists
+   its cells. The cells were added to both lists.
+
 5. Error model
 --------------
 
@@ -298,3 +359,21 @@ what was changed. Run records are in ``runs/``.
    With the check that every draw differs, the model failed at tt on 16
    draws of which two met at -2.246 mV, because the bisection resolves
    0.2 mV. The check now asks for more than half of the draws to differ.
+
+5.4 Fit with the join at the word line's 90% point
+   The isolated inputs of the previous amplifier lagged the bit lines and
+   kept bending 100 ps after the row was up, so no straight line started
+   at the word line's 90% point ("finds no opening"). The join is a fitted
+   parameter, with equal slope there (``runs/model-20261226.txt``).
+
+5.5 Row falling at every decision on the earlier timer
+   CUT and SE left the same ramp while the tail's 1% point came 56 ps after
+   SE's quarter-supply point, so the model was 34% high at the predicted
+   code. The retuned timer keeps the row at 0.98 of its peak or more from
+   code 1 up.
+
+5.6 Predicted code left out of the ss table
+   With --codes at a corner where agreement is not judged, the bench ran
+   the other codes only, and the table at ss lacked code 2. The bench now
+   runs every code asked for there.
+
