@@ -369,8 +369,8 @@ what was changed. Run records are in ``runs/``.
 5.5 Row falling at every decision on the earlier timer
    CUT and SE left the same ramp while the tail's 1% point came 56 ps after
    SE's quarter-supply point, so the model was 34% high at the predicted
-   code. The retuned timer keeps the row at 0.98 of its peak or more from
-   code 1 up.
+   code. On the retuned timer the row is at 0.95 of its peak or more at
+   the decision from code 1 up (tt, runs/model-20261226.txt).
 
 5.6 Predicted code left out of the ss table
    With --codes at a corner where agreement is not judged, the bench ran
