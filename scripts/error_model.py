@@ -26,16 +26,23 @@ class ModelError(Exception):
 # Waveform measures
 # ----------------------------------------------------------------------------
 
-def _checked(time, values, name):
+def checked_samples(time, values, name, error=None):
+    """time and values as arrays, or error (ModelError by default) when
+    they differ in shape, hold under two samples, are not finite or the
+    time does not rise."""
+    error = error or ModelError
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.ndim != 1 or time.shape != values.shape or time.size < 2:
-        raise ModelError(f"{name}: time and values differ in shape or hold under two samples")
+        raise error(f"{name}: time and values differ in shape or hold under two samples")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise ModelError(f"{name}: samples not finite")
+        raise error(f"{name}: samples not finite")
     if np.any(np.diff(time) <= 0):
-        raise ModelError(f"{name}: time does not rise")
+        raise error(f"{name}: time does not rise")
     return time, values
+
+
+_checked = checked_samples
 
 
 def crossing(time, values, level, rising=True, after=0.0, name="signal"):

@@ -5,6 +5,7 @@
 import numpy as np
 
 from command_bench import BenchError
+from error_model import checked_samples
 from spice_netlist import size
 
 SENSE_AMP = "sense_amp"
@@ -45,15 +46,7 @@ def replica_lines(netlist, se, supply, ground="0"):
 # ----------------------------------------------------------------------------
 
 def _checked(time, values, name):
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
-        raise BenchError(f"{name}: time and values differ in shape or hold under two samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise BenchError(f"{name}: samples not finite")
-    if np.any(np.diff(time) <= 0):
-        raise BenchError(f"{name}: time does not rise")
-    return values
+    return checked_samples(time, values, name, BenchError)[1]
 
 
 def _rising(time, values, level, start, stop):
