@@ -260,8 +260,8 @@ macro_address, which changes them 0.5 ns after the rising edge and reads
 256 of 256 bits (section 6).
 
 The edges of one write and one read at tt are given in the table below,
-measured on column 15 and row 5 of a die without mismatch at TRIM 3
-(runs/read_waveform-20261225.txt). Times are taken at half the supply,
+measured on column 15 and row 5 of a die without mismatch at TRIM 2
+(runs/read_waveform-20261226.txt). Times are taken at half the supply,
 except the written bit line at 10% of it.
 
 .. list-table::
@@ -273,51 +273,52 @@ except the written bit line at 10% of it.
      - Write (ns)
    * - DWL rises
      - CLK rises
-     - 0.79
+     - 0.83
      - not measured
    * - Bit line driven low
      - CLK rises
      -
-     - 0.98
+     - 0.97
    * - WL rises
      - CLK rises
-     - 1.10
-     - 1.10
+     - 1.15
+     - 1.15
    * - SE rises
      - CLK rises
-     - 1.18
+     - 1.26
      - stays low
    * - WL falls
      - CLK rises
-     - 1.24
+     - 1.32
      -
    * - Q changes
      - CLK rises
-     - 1.85
+     - 1.60
      -
    * - WL falls
      - CLK falls
      -
-     - 0.40
+     - 0.41
    * - Precharge on (PCB falls)
      - CLK falls
-     - 0.99
+     - 1.14
      - not measured
    * - SE falls
      - CLK falls
-     - 1.54
+     - 1.89
      -
 
 The figure below shows that read. The split between BL15 and BLB15 where
-SE crosses a quarter of the supply is 87.6 mV, and the low bit line stops
-at 1.35 V once the word line is cut.
+SE crosses a quarter of the supply is 263 mV. The high bit line falls by
+about 0.27 V while the amplifier decides, as its input units draw their
+channel charge (section 8).
 
 .. figure:: read_waveform.png
    :width: 100%
 
-   Read of word 5 at tt, 1.8 V, 27 C, TRIM 3, no mismatch: CLK, WL5 and SE
+   Read of word 5 at tt, 1.8 V, 27 C, TRIM 2, no mismatch: CLK, WL5 and SE
    (top), BL15 and BLB15 of the drawn column (middle) and Q15 (bottom).
-   Run: runs/read_waveform-20261225.txt.
+   Run: runs/read_waveform-20261226.txt.
 
 5. Trim
 -------
