@@ -116,10 +116,18 @@ whole macro at the typical corner:
 
     make main
 
-The tests of the project's own scripts (macro checker and deck writer, trim
-search and its replay through the self-test controller, error model, read
-energy by word, plot parsers, sweep table, crossings configuration,
-self-test flow reports, read SNM, leakage deck, sizing sweep helpers):
+On a fresh clone it first builds the leaf netlists, draws and extracts
+column 15 and types out the netlists and decks. A row that signoff/pending
+lists (read_energy, sense_kick) is printed as missed and does not stop the
+job; a missing figure, an unmeasured row or a wrong bit does.
+
+The tests of the project's own scripts (macro checker and deck writer,
+decision instant and split at the sense inputs, column loads from the
+extraction, trim search and its replay through the self-test controller,
+error model and its netlist reader, read energy by word and by block, plot
+parsers, layout plot, sweep table, crossings configuration, self-test flow
+reports, read SNM, leakage deck, sizing sweep helpers) install the Python
+packages they import and run with:
 
     make test
 
