@@ -163,40 +163,24 @@ matplotlib for the sweep's and the datasheet's plots). .ci/run installs the Pyth
 
 ## 4. Benches and CPU time
 
-The table below gives the CPU time of one run of each bench (user and
-system time of its processes, not wall time), from the run records named.
-The macro decks use the KLU solver (runs/solver-20261225.txt). The whole
-clean-clone CI run took about 247 CPU minutes (46.5 minutes on 8 cores,
-six sign-off jobs at a time) against a budget of 240
-(runs/signoff-ci-20261225.txt). The overrun is listed in signoff/pending,
-and .ci/run prints its own CPU time at the end.
+The whole clean-clone CI run took 260.6 CPU minutes (51.7 minutes on 8
+cores, six sign-off jobs at a time) against a budget of 240
+(runs/signoff-ci-20261226.txt). The overrun is listed in signoff/pending,
+and .ci/run prints its own CPU time at the end. A macro run holds at most
+2.56 GiB (runs/bench_memory-20261226.txt), so six jobs leave more than
+4 GB of the 23 GB free. The command benches print their own CPU, given in
+the table below from that run; the deck benches were timed on the
+previous circuit (runs/bench_cpu-20261225.txt) and were not timed again.
 
 | Bench | Form | Runs in sign-off | CPU a run | Budget | Record |
 |---|---|---|---|---|---|
-| macro_typical | deck, TRIM 3 | tt | 7.9 min | 8 min | bench_cpu-20261225 |
-| macro_address | deck, TRIM 3 | tt | 3.9 min | 4 min | bench_cpu-20261225 |
-| macro_long_clock | deck, TRIM 3, 100 ns cycle | tt | 1.7 min | 4 min | bench_cpu-20261225 |
-| macro_trim | deck, history and TRIM steps | tt | 3.5 min | none | bench_cpu-20261225 |
-| macro_reread | deck, one word read twice | fs | 0.6 min | none | bench_cpu-20261225 |
-| trimmed_read | command, probe, controller replay and pattern | 5 corners, 2 samples | 10.1 to 18.5 min, ff the longest | 20 min | signoff-ci-20261225 |
-| trim_step | deck, 8 codes at 4 conditions | tt, ss | 6.3 min at tt | 1 min, over | bench_cpu-20261225 |
-| sense_offset | deck, bisection, extracted column | 5 corners, 30 samples | 6.7 s at tt | 10 s | bench_cpu-20261225 |
-| cell_snm | deck and post script (cell unchanged) | 5 corners, 40 samples | 0.7 s | 5 s | signoff-klu-20261225 |
-| cell_write | deck | ss, 30 samples | 2.6 s | 10 s | block_budgets-20261225 |
-| array_leakage | deck, transient (cell unchanged) | ff at 85 C | 5 s | 1 min | signoff-klu-20261225 |
-| block budgets (precharge_restore, write_edge, sense_q) | decks | 5 corners or ss | 2 to 2.3 s | none | block_budgets-20261225 |
-| input_setup | deck, setup and hold bisections | ss | 4.3 min | none | block_budgets-20261225 |
-| timer_delay, decoder_delay | decks, timer at all eight codes | tt | 14 s, 9 s | none | block_budgets-20261225 |
-| model | command, read path at 8 codes and 4 conditions, 16 offset draws, .noise | 5 corners | 7.3 to 8.9 min in CI, 6.7 to 8.4 min alone | 8 min, over at ss, ff, sf and fs | signoff-ci-20261225, model-20261225 |
-| macro_energy | deck, ten reads of preset words | tt | 1.9 min | none | energy_pattern-20261225 |
+| trimmed_read | command, probe, controller replay and pattern | 5 corners, 2 samples | 10.8 to 15.0 min, 21.2 and 26.0 min at ff | 20 min, over at ff | signoff-ci-20261226 |
+| model | command, column read, decoder and timer at 8 codes, 16 offset draws, .noise, one macro read | 5 corners | 3.7 to 4.5 min, 9.8 min at ff | 8 min, over at ff | signoff-ci-20261226 |
+| macro_typical | deck, TRIM 2 | tt | 8.1 min (previous circuit) | 8 min | bench_memory-20261226 |
+| trim_step | deck, 8 codes at 4 conditions | tt, ss | 6.3 min at tt (previous circuit) | 1 min, over | bench_cpu-20261225 |
+| sense_offset, column_offset | deck, bisection, extracted column | 5 corners, 30 samples | 6.7 s at tt (previous circuit) | 10 s | bench_cpu-20261225 |
+| input_setup | deck, write, write and read bisections | ss | 5.5 min at tt (shared machine) | none | energy_blocks-20261226 |
 | bist_sim, bist_flow | commands | no corners | under 1 min, 2.8 min | 10 min | bist-20261225 |
-| column_offset (sram_column.toml) | deck, extracted column | 5 corners, 30 samples | 6.9 s at tt | 10 s | bench_cpu-20261225 |
-
-The trim_step and model times are over the plan's budgets, which is listed
-in signoff/pending. trim_step reruns the whole macro for eight codes at
-four conditions (its corner, the trim condition and the two ends), about
-12 s a run. The model's read path runs 24 transients at tt and 32 at the
-other corners, where the trim condition is a fourth set of eight codes.
 
 ## 5. Repository
 
