@@ -9,7 +9,11 @@ The plan of the macro was reviewed by reading it against the requirements,
 before any design work, and the first circuit and the changed plan were
 reviewed again. Each finding below gave a failing case. The table
 keeps the case, its severity, the fix taken and the test or run that covers
-it, with its status at the last recorded run.
+it, with its status at the run it names. The statuses of findings 1 to 17
+are those of the earlier circuit's runs (files dated 20261225). Every row
+that covers them ran again on the present circuit in
+``runs/signoff-20261226.txt``, whose failures are the ones listed under
+findings 18 to 30 and in signoff/pending.
 
 1. Findings of the plan review
 ------------------------------

@@ -56,7 +56,7 @@ doc/design_review.rst.
 Every figure below is from ngspice on the transistor-level netlists. Column
 15 of the macro and the column of sense_offset simulate the C-only
 extraction of the drawn column, and the fifteen schematic columns carry
-the drawn column's wire on every net (column_load, within 8.1%). Those
+the drawn column's wire on every net (column_load, within 8.1%, runs/signoff-20261226.txt). Those
 rows are marked "extracted" (values.csv labels every row "schematic",
 because the other blocks are not drawn; the cells.spice of each run holds
 the extraction). The run that made each figure is named in the last column
@@ -99,7 +99,8 @@ The sense amplifier sees the whole bit-line split: macro_typical prints an
 input split over bit-line split of 1.000 on column 15, because its input
 units sit on the bit lines. Every die of sign-off first passed at code 1
 and chose code 2, except one ss die that passed at code 0 and chose code 1
-(175 mV of split). The model predicts code 2 at every corner. The model's
+(175 mV of split) (runs/signoff-20261226.txt). The model predicts code 2
+at every corner. The model's
 split against the macro's at every code on tt and ss is recorded in
 runs/model-20261226.txt (within -6.1 to +3.1 % from code 2 up).
 
