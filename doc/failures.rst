@@ -128,6 +128,18 @@ what was changed. Run records are in ``runs/``.
    At ss and the trim condition the row of codes 6 and 7 fell after the
    deck's 4.4 ns stop, and its edge measure failed. The deck runs to 5 ns.
 
+2.15 Cut of 174 ps at ss on the compact column
+   The lighter SE line of the compact column brought SE's edge up to CUT's,
+   and trim_step gave 173.6 ps from SE to the row's fall at ss against
+   150. The CUT driver's output stage was doubled (MP3 W 4, MN2 W 2), which
+   gives 100.8 ps (``runs/timer_trim-20261226.txt``).
+
+2.16 Bias overshoot read as settled
+   With the bias at 1.5 cell currents VBN stood 1.8 to 2.4% above its
+   final value at the DWL edge, and the figure, signed as a shortfall,
+   read -2.4% and passed its "at most 1" row. signoff flagged the sign.
+   The figure is now the magnitude, and the row is missed and listed.
+
 3. Column
 ---------
 
@@ -331,6 +343,19 @@ what was changed. Run records are in ``runs/``.
    After ctrl took buf_6, nor2b_2 and dlxtp_1 from the kit, trimmed_read
    and model failed with "unknown subckt", because a command bench lists
    its cells. The cells were added to both lists.
+
+4.12 Access of a read that changes no output
+   macro_reread was made to print its access as the access at code 7, but
+   its second read repeats the first word and the first has no read before
+   it, so no output moved and the figure was 0.0, which would have passed.
+   The change was reverted, and the access at code 7 was taken from a short
+   scratch deck whose reads alternate two words.
+
+4.13 Energy run stopped on a time step
+   One per-block energy run at tt stopped at 172.5 ns with "timestep too
+   small", on a tree where cells were rebuilt while it ran. The run was not
+   repeated on that tree and its cause was not found; the runs on the
+   committed circuits completed.
 
 5. Error model
 --------------
