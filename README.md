@@ -178,7 +178,8 @@ previous circuit (runs/bench_cpu-20261225.txt) and were not timed again.
 | trimmed_read | command, probe, controller replay and pattern | 5 corners, 2 samples | 10.8 to 15.0 min, 21.2 and 26.0 min at ff | 20 min, over at ff | signoff-ci-20261226 |
 | model | command, column read, decoder and timer at 8 codes, 16 offset draws, .noise, one macro read | 5 corners | 3.7 to 4.5 min, 9.8 min at ff | 8 min, over at ff | signoff-ci-20261226 |
 | macro_typical | deck, TRIM 2 | tt | 8.1 min (previous circuit) | 8 min | bench_memory-20261226 |
-| trim_step | deck, 8 codes at 4 conditions | tt, ss | 6.3 min at tt (previous circuit) | 1 min, over | bench_cpu-20261225 |
+| trim_step | deck, 8 codes at 4 conditions | tt, ss | 7.3 min at tt | 1 min, over | bench_cpu-20261226 |
+| column_balance, sense_q, column_load | decks | ss, ss, tt | 3.4 s, 3.7 s, 6.4 s | none | bench_cpu-20261226 |
 | sense_offset, column_offset | deck, bisection, extracted column | 5 corners, 30 samples | 6.7 s at tt (previous circuit) | 10 s | bench_cpu-20261225 |
 | input_setup | deck, write, write and read bisections | ss | 5.5 min at tt (shared machine) | none | energy_blocks-20261226 |
 | bist_sim, bist_flow | commands | no corners | under 1 min, 2.8 min | 10 min | bist-20261225 |
