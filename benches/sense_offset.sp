@@ -1,9 +1,18 @@
 * sense_offset: input offset of the column sense amplifier by bisection
 * ----------------------------------------------------------------------------
-* sense_offset.sp: signed sense-amplifier offset
+* sense_offset.sp: signed input offset, bit lines driven by sources, SE from
+* the macro's se_driver with the macro's SE load
 * ----------------------------------------------------------------------------
+*
+* The input offset is the split that sources on BL and BLB must set for the
+* amplifier to decide either way. The sources drive the bit lines with
+* nothing in series, so the lines hold through the decision, as a precharged
+* or floating bit line of the macro does not move by a source's IR drop.
 
 .include $ROOT/spice/sram_column.spice
+
+* Wire of one drawn column on SE (wire_se), typed out with the schematic column
+.include $ROOT/spice/sram_column_sch.spice
 
 * ----------------------------------------------------------------------------
 * Supply and bit-line sources
@@ -14,39 +23,69 @@ vss  vss 0 0
 
 * dv is BL minus BLB, and the higher line sits at VDD as in a read
 .param dv = 0
-vbl  bl_src  0 {vdd - max(-dv, 0)}
-vblb blb_src 0 {vdd - max(dv, 0)}
-
-* about 10 kOhm, near the output impedance of a reading cell
-xrbl  bl_src  bl  vss sky130_fd_pr__res_high_po w=0.35 l=10.5
-xrblb blb_src blb vss sky130_fd_pr__res_high_po w=0.35 l=10.5
+vbl  bl  0 {vdd - max(-dv, 0)}
+vblb blb 0 {vdd - max(dv, 0)}
 
 * ----------------------------------------------------------------------------
-* Sense enable
+* Sense enable from the macro's driver
 * ----------------------------------------------------------------------------
 
-vse  se_in 0 pwl(0 0  0.5n 0  0.6n {vdd})
-xbse se_in vss vss vdd vdd se sky130_fd_sc_hd__buf_8
+* The timer's ramp falls 90 to 10 % in 0.28 ns at ff and 0.37 ns at tt at
+* code 2, so a linear 0.35 ns fall (0.28 ns 90 to 10 %) stands for it.
+vramp ramp 0 pwl(0 {vdd}  0.5n {vdd}  0.85n 0)
+xdrv  ramp se vdd vss se_driver
 
-* the other 15 tails on SE, as gate loads of the same size
+* the other 15 amplifiers on SE: tail and the two reset PMOS, as gate loads
+* of the sizes in cells/sense_amp.sch
 xtail0  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl0  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr0  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 xtail1  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl1  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr1  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 xtail2  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl2  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr2  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 xtail3  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl3  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr3  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 xtail4  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl4  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr4  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 xtail5  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl5  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr5  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 xtail6  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl6  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr6  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 xtail7  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl7  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr7  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 xtail8  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl8  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr8  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 xtail9  vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl9  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr9  vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 xtail10 vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl10 vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr10 vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 xtail11 vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl11 vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr11 vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 xtail12 vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl12 vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr12 vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 xtail13 vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl13 vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr13 vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 xtail14 vss se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrstl14 vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
+xrstr14 vdd se vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1
 
-* estimated wire capacitance of the SE net across 16 columns
-cwire_se se vss 20f
+* SE wire of the other fifteen columns and the 5 fF of the macro's feed;
+* the drawn column's own SE wire is in its extraction
+cwire_se se vss {(15 * wire_se + 5) * 1e-15}
 
 * ----------------------------------------------------------------------------
 * Column with every word line low, precharge and write driver off
@@ -55,16 +94,16 @@ cwire_se se vss 20f
 x1 bl blb vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vdd vss vss se saq saqb vdd vss sram_column
 
-* about the input load of the output latch, which is not drawn, so the
-* extracted row has only drawn blocks beside kit devices
-csaq  saq  vss 3f
-csaqb saqb vss 3f
+* the macro's output latch and Q load
+xlatch saq saqb q vdd vss dout_latch
+xload  q vss vss vdd vdd qn sky130_fd_sc_hd__inv_2
+cload  q vss 10f
 
 * The cells are left to the operating point, so the deck runs on the
 * schematic and on the extracted column alike. With every word line low
-* their leakage moves the bit lines by microvolts through the sources.
+* their leakage draws nanoamperes from the sources.
 
-.tran 5p 2n
+.tran 5p 2.2n
 .save v(saq) v(saqb)
 
 * ----------------------------------------------------------------------------
@@ -72,7 +111,8 @@ csaqb saqb vss 3f
 * ----------------------------------------------------------------------------
 
 * The run keeps its mismatch draw across alterparam and reset. Both ends of
-* the range are tried first, and no offset is printed unless they disagree.
+* the range (+-100 mV) are tried first, and no offset is printed unless they
+* disagree. Ten halvings leave 0.2 mV; SAQ and SAQB are read at 2.1 ns.
 .control
 set lo = -0.1
 set hi = 0.1
@@ -80,16 +120,16 @@ set hi = 0.1
 alterparam dv = $lo
 reset
 run
-meas tran qlo  find v(saq)  at=1.9n
-meas tran qblo find v(saqb) at=1.9n
+meas tran qlo  find v(saq)  at=2.1n
+meas tran qblo find v(saqb) at=2.1n
 let decision = qblo lt qlo
 set low_is_one = $&decision
 
 alterparam dv = $hi
 reset
 run
-meas tran qhi  find v(saq)  at=1.9n
-meas tran qbhi find v(saqb) at=1.9n
+meas tran qhi  find v(saq)  at=2.1n
+meas tran qbhi find v(saqb) at=2.1n
 let decision = qbhi lt qhi
 set high_is_one = $&decision
 
@@ -101,8 +141,8 @@ if valid eq 1
     alterparam dv = $mid
     reset
     run
-    meas tran qmid  find v(saq)  at=1.9n
-    meas tran qbmid find v(saqb) at=1.9n
+    meas tran qmid  find v(saq)  at=2.1n
+    meas tran qbmid find v(saqb) at=2.1n
     if qbmid lt qmid
       set hi = $mid
     else
