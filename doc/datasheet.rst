@@ -208,8 +208,11 @@ read.
 
 The input timing and the access time are given in the table below. The
 setup time is short because the input latches close on a copy of CLK
-delayed by an OR gate. The self-test controller is timed with the larger
-budgets of its flow, and its hold slack is 0.079 ns against them.
+delayed by an OR gate. The data latches close one gate later, on DEN, so
+with WE high through the change D must hold longer than A and WE, and a
+D change 0.216 ns after CLK at ss loses the write. The self-test
+controller is timed with the larger budgets of its flow, and its hold
+slack is 0.079 ns against them.
 
 .. list-table::
    :header-rows: 1
@@ -224,11 +227,16 @@ budgets of its flow, and its hold slack is 0.079 ns against them.
      - ss
      - 0.075 ns
      - signoff-20261226
-   * - Input hold, A, D and WE after CLK, measured
+   * - Input hold, A and WE after CLK, measured
      - th
      - ss
      - 0.216 ns
-     - signoff-20261226
+     - input_hold-20261226
+   * - Input hold, D after CLK with WE high, measured
+     - th
+     - ss
+     - 0.220 ns (lost at 0.216 ns)
+     - input_hold-20261226
    * - Input setup, budget of the self-test controller's flow
      - tsu
      - every corner

@@ -458,3 +458,9 @@ built against each finding.
        keeps six sign-off jobs, which leaves at least 4 GB free.
      - column_load bench; .ci/run prints its CPU time, and a macro run
        holds at most 2.68 GB (``runs/bench_memory-20261226.txt``).
+   * - 31
+     - D's hold was measured only with WE changing beside it.
+     - serious
+     - input_setup moves D alone with WE high.
+     - Own row input_hold_d: 0.220 ns at ss, against 0.216 ns for A and WE
+       (``runs/input_hold-20261226.txt``).

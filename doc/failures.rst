@@ -331,7 +331,8 @@ what was changed. Run records are in ``runs/``.
    from the hold gate's own inputs fixed the hold but opened the latches
    through a four-high PMOS stack (setup 0.632 ns). High-active dlxtp
    latches behind one nor2b stage give 0.075 ns setup and 0.216 ns hold at
-   ss (``runs/energy_blocks-20261226.txt``).
+   ss for A and WE (``runs/energy_blocks-20261226.txt``), and 0.220 ns for
+   D alone (4.14).
 
 4.10 ROWEN on the predecoders moved the rows
    Gating ROWEN at the four predecoders instead of the sixteen row gates
@@ -356,6 +357,17 @@ what was changed. Run records are in ``runs/``.
    small", on a tree where cells were rebuilt while it ran. The run was not
    repeated on that tree and its cause was not found; the runs on the
    committed circuits completed.
+
+4.14 D's hold measured with WE's help
+   input_setup took WE back at the same instant as D at its first edge,
+   and at its second edge D rose after the edge, the direction the data
+   latch blocks in time. No case had D falling after the edge with WE
+   high, and the datasheet gave 0.216 ns for D, where a macro write at ss
+   lost eight bits with D moving 0.2165 ns after CLK. Two more writes now
+   move D alone with WE high, a dip of DIN below 90% counts as lost, and
+   a scan of six picoseconds above the bisection steps over islands of
+   the metastable window. D holds 0.220 ns at ss
+   (``runs/input_hold-20261226.txt``).
 
 5. Error model
 --------------

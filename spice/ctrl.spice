@@ -28,8 +28,10 @@ xpcb    HOLD VSS VSS VDD VDD PCB      sky130_fd_sc_hd__buf_6
 
 * The data latches open only while WE is high at the pin, so a read does
 * not clock them. Their last write value stays on DIN, where only the
-* disabled write stacks see it. DEN is one NOR stage behind HOLD, which
-* adds little to the hold time.
+* disabled write stacks see it. DEN is one NOR stage behind HOLD, so with
+* WE held high D must hold 4 ps longer than A at ss (0.220 against
+* 0.216 ns), and a D change inside that stage's delay leaves its latch
+* metastable.
 * nor2b_2: sixteen latch gates
 xldgate HOLD WE VSS VSS VDD VDD DEN sky130_fd_sc_hd__nor2b_2
 

@@ -90,7 +90,8 @@ the extraction). The run that made each figure is named in the last column
 | sense_resolve (own) | at most 0.3 ns | 0.417 ns, missed | ss | signoff-20261226 |
 | q_edge (own) | at most 0.4 ns | 0.323 ns | ss | signoff-20261226 |
 | write_edge, precharge_restore (own) | at most 0.3 ns, 2 ns | 0.192 ns, 0.893 ns | worst of five (ss) | signoff-20261226 |
-| input_setup, input_hold (own) | at most 1.5 ns, 0.5 ns | 0.075 ns, 0.216 ns | ss | signoff-20261226 |
+| input_setup, input_hold (own) | at most 1.5 ns, 0.5 ns | 0.075 ns, 0.220 ns (A and WE 0.216 ns) | ss | input_hold-20261226 |
+| input_hold_d (own) | at most 0.5 ns | 0.220 ns, WE high; a D change at 0.216 ns is lost | ss | input_hold-20261226 |
 | sense_delay_history (own) | within 2 ps | 0.21 ps | tt | signoff-20261226 |
 | trim_monotonic (own) | 0 steps that do not rise | 0 | tt | signoff-20261226 |
 | trim_search_agrees (own) | controller equals the search rule | 1 on all ten dice | all five, 2 dice each | signoff-20261226 |
