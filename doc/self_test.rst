@@ -154,9 +154,9 @@ passing code.
 
 The controller is timed against the macro's pins with the budgets below.
 Each is a named value at the top of flow/constraint.sdc. The setup and
-hold budgets are wider than the macro's input setup and hold at ss, -0.022
-ns and 0.104 ns (runs/block_budgets-20261225.txt), so a controller that
-meets them meets the macro. The macro gives no least CLK-to-Q delay, so Q
+hold budgets are wider than the macro's input setup and hold at ss, 0.075
+ns and 0.220 ns (D with WE high, runs/input_hold-20261226.txt), so a
+controller that meets them meets the macro. The macro gives no least CLK-to-Q delay, so Q
 is taken to change at the clock edge.
 
 .. list-table::
