@@ -40,28 +40,29 @@ C {lab_pin.sym} 720 300 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 720 330 0 0 {name=l20 lab=tail}
 T {input units on the bit lines, two a side for ABBA} 40 250 0 0 0.2 0.2 {}
 T {0.9 um2 a side, set by offset and kick} 40 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 40 160 0 0 {name=MNL0 L=0.3 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 40 160 0 0 {name=MNL0 L=0.3 W=2.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 160 0 0 {name=l21 lab=lat}
 C {lab_pin.sym} 60 130 0 0 {name=l22 lab=latb}
 C {lab_pin.sym} 60 160 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 60 190 0 0 {name=l24 lab=xl}
-C {sky130_fd_pr/nfet_01v8.sym} 180 160 0 0 {name=MNL1 L=0.3 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 180 160 0 0 {name=MNL1 L=0.3 W=2.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 160 160 0 0 {name=l25 lab=lat}
 C {lab_pin.sym} 200 130 0 0 {name=l26 lab=latb}
 C {lab_pin.sym} 200 160 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 200 190 0 0 {name=l28 lab=xl}
-C {sky130_fd_pr/nfet_01v8.sym} 560 160 0 0 {name=MNR0 L=0.3 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 160 0 0 {name=MNR0 L=0.3 W=2.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 160 0 0 {name=l29 lab=latb}
 C {lab_pin.sym} 580 130 0 0 {name=l30 lab=lat}
 C {lab_pin.sym} 580 160 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 580 190 0 0 {name=l32 lab=xr}
-C {sky130_fd_pr/nfet_01v8.sym} 700 160 0 0 {name=MNR1 L=0.3 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 160 0 0 {name=MNR1 L=0.3 W=2.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 160 0 0 {name=l33 lab=latb}
 C {lab_pin.sym} 720 130 0 0 {name=l34 lab=lat}
 C {lab_pin.sym} 720 160 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 720 190 0 0 {name=l36 lab=xr}
-T {latch units, two a side, larger than the inputs} 40 110 0 0 0.2 0.2 {}
-T {because their mismatch reaches the input at about 1.4} 40 125 0 0 0.2 0.2 {}
+T {latch units, two a side, as wide as the 4 um column allows,} 40 85 0 0 0.2 0.2 {}
+T {because their mismatch reaches the input at about 1.4} 40 100 0 0 0.2 0.2 {}
+T {and a longer L slows them and raises that share} 40 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 180 40 0 0 {name=MPL L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 160 40 0 0 {name=l37 lab=lat}
 C {lab_pin.sym} 200 10 0 0 {name=l38 lab=VDD}

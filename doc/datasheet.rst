@@ -628,7 +628,8 @@ dummy gate at every strip end.
    :width: 100%
 
    Layout of column 15, drawn by layout/sram_column.tcl and plotted by
-   ``make layout_plot``. Run: runs/column_layout-20261226.txt.
+   ``make layout_plot``. Runs: runs/column_layout-20261226.txt, and the
+   wider latch units of runs/sense_amp_offset-20261226.txt.
 
 7. Self-test controller
 -----------------------

@@ -770,8 +770,14 @@ foreach y $stack_taps {
     tap_row p $y [expr {$centre - $stack_tap}] [expr {$centre + $stack_tap}]
     rect locali [expr {$cell_x + 0.215}] [expr {$y - 0.085}] [expr {$cell_x + 3.785}] [expr {$y + 0.085}]
 }
-edge_spines $tap_c_y $tap_d_y
-tap_vias VSS $tap_d_y
+
+# The latch units' gate pads reach the column edges, so each tap row of the
+# stack has its own VSS via in place of edge spines, and a bare VDD via
+# across the centre line keeps lat and latb in like surroundings.
+foreach y $stack_taps {
+    tap_vias VSS $y
+    via1 $vdd_line $y
+}
 
 # metal1 lines over the stack
 set stack_lines {latb -0.78 xl -0.33 tail 0.0 xr 0.33 lat 0.78}
