@@ -207,21 +207,23 @@ xbias  biasen vss vbn vdd vss delay_bias
 * Both directions are bisected at once, 10 steps each: first the source
 * lead before the edge, from -0.3 ns to 2 ns, with the change taken back
 * 0.5 ns after it; then, with a 2 ns lead, the time after the edge at which
-* the change is taken back, from -0.2 ns to 0.5 ns. D's two changes at the
-* fourth and fifth edges, WE held high, are bisected beside the hold over
-* the same range, and stay 0.5 ns after their edges while the setup is
-* bisected; they count as held when every DIN stays past 90% of its swing
-* from the edge to 2.4 ns after it. A D change at the closing edge can
-* leave a data latch metastable, and DIN may dip and come back while WEN
-* is writing it, so a dip fails, where a final value alone would pass on
-* islands inside the metastable window. The setup runs stop before the
-* fourth edge. A direction counts as
+* the change is taken back, from -0.2 ns to 0.5 ns. A direction counts as
 * taken when every latched output is past 90% of its swing 2.4 ns after its
 * edge (3 ns for WE's fall), and the enable that the old WE would give
 * (RDEN into the write, WEN into the read) stays below 10% of the supply.
 * The falling direction is A and D at the second edge and WE at the third.
+* The setup runs stop before the fourth edge.
+*
+* D's changes at the fourth and fifth edges, WE high, are bisected beside
+* the hold over the same range. Each counts as held when every DIN stays
+* past 90% of its swing from the edge to 2.4 ns after it, because a data
+* latch left metastable can dip and come back while WEN writes it. The
+* bisection can still end on an island inside the metastable window, where
+* a change a picosecond later is lost again, so the six picoseconds above
+* D's result are tried last and its hold is taken above the last loss.
+*
 * Setup and hold are then timed at the pins, CLK at half the supply against
-* A0 at half the supply.
+* A0 or D0 at half the supply.
 .control
 let hi = 0.9 * vsup
 let lo = 0.1 * vsup
@@ -249,8 +251,7 @@ let failed = 0
 let lost = vector(2)
 let lost_rise = 0
 let lost_fall = 0
-let extra_ps = 1
-repeat 24
+repeat 30
   let phase = floor(step / 12)
   let within = step - 12 * phase
   let good = vector(4)
@@ -283,6 +284,12 @@ repeat 24
   if within > 1
     let trial = (good + bad) / 2
   end
+  if phase = 2
+    let trial[0] = 2e-9
+    let trial[1] = 2e-9
+    let trial[2] = hold_hi[2] + (within + 1) * 1e-12
+    let trial[3] = hold_hi[3] + (within + 1) * 1e-12
+  end
   let value_r = trial[0]
   let value_f = trial[1]
   let value_dr = trial[2]
@@ -294,11 +301,18 @@ repeat 24
     alterparam lead_fall = $&value_f
     alterparam hold_rise = 0.5e-9
     alterparam hold_fall = 0.5e-9
-  else
+  end
+  if phase = 1
     alterparam lead_rise = 2e-9
     alterparam lead_fall = 2e-9
     alterparam hold_rise = $&value_r
     alterparam hold_fall = $&value_f
+  end
+  if phase = 2
+    alterparam lead_rise = 2e-9
+    alterparam lead_fall = 2e-9
+    alterparam hold_rise = 0.5e-9
+    alterparam hold_fall = 0.5e-9
   end
   reset
   if phase = 0
@@ -371,7 +385,7 @@ repeat 24
   let pass[1] = (wen_peak lt lo) and (v_wel lt lo) and (v_al0 lt lo) and (v_al1 lt lo) and (v_al2 lt lo) and (v_al3 lt lo) and (v_din0 lt lo) and (v_din1 lt lo) and (v_din2 lt lo) and (v_din3 lt lo) and (v_din4 lt lo) and (v_din5 lt lo) and (v_din6 lt lo) and (v_din7 lt lo) and (v_din8 lt lo) and (v_din9 lt lo) and (v_din10 lt lo) and (v_din11 lt lo) and (v_din12 lt lo) and (v_din13 lt lo) and (v_din14 lt lo) and (v_din15 lt lo)
   let pass[2] = 1
   let pass[3] = 1
-  if phase = 1
+  if phase > 0
     meas tran d_din0 min v(din0) from=20n to=22.4n
     meas tran d_din1 min v(din1) from=20n to=22.4n
     meas tran d_din2 min v(din2) from=20n to=22.4n
@@ -407,7 +421,7 @@ repeat 24
     meas tran e_din15 max v(din15) from=25n to=27.4n
     let pass[3] = 1 and (e_din0 lt lo) and (e_din1 lt lo) and (e_din2 lt lo) and (e_din3 lt lo) and (e_din4 lt lo) and (e_din5 lt lo) and (e_din6 lt lo) and (e_din7 lt lo) and (e_din8 lt lo) and (e_din9 lt lo) and (e_din10 lt lo) and (e_din11 lt lo) and (e_din12 lt lo) and (e_din13 lt lo) and (e_din14 lt lo) and (e_din15 lt lo)
   end
-  if within = 0
+  if (phase < 2) and (within = 0)
     if (pass[0] = 0) or (pass[1] = 0) or (pass[2] = 0) or (pass[3] = 0)
       echo "error: inputs not taken at the easy end of the range, phase $&phase"
       let failed = 1
@@ -417,7 +431,7 @@ repeat 24
       let failed = 1
     end
   end
-  if within = 1
+  if (phase < 2) and (within = 1)
     if (pass[0] = 1) or (pass[1] = 1)
       echo "error: inputs taken at the hard end of the range, phase $&phase"
       let failed = 1
@@ -427,7 +441,7 @@ repeat 24
       let failed = 1
     end
   end
-  if within > 1
+  if (phase < 2) and (within > 1)
     if phase = 0
       if pass[0] = 1
         let setup_hi[0] = trial[0]
@@ -462,65 +476,17 @@ repeat 24
       end
     end
   end
+  if phase = 2
+    if pass[2] = 0
+      let lost[0] = within + 1
+    end
+    if pass[3] = 0
+      let lost[1] = within + 1
+    end
+  end
   let step = step + 1
 end
 
-* D's bisection can end on an island inside the metastable window, where a
-* change a picosecond later is lost again, so the six picoseconds above its
-* result are tried as well and D's hold is taken above the last loss.
-repeat 6
-  let value_dr = hold_hi[2] + extra_ps * 1e-12
-  let value_df = hold_hi[3] + extra_ps * 1e-12
-  alterparam lead_rise = 2e-9
-  alterparam lead_fall = 2e-9
-  alterparam hold_rise = 0.5e-9
-  alterparam hold_fall = 0.5e-9
-  alterparam hold_d_rise = $&value_dr
-  alterparam hold_d_fall = $&value_df
-  reset
-  tran 10p 27.6n
-  meas tran d_din0 min v(din0) from=20n to=22.4n
-  meas tran d_din1 min v(din1) from=20n to=22.4n
-  meas tran d_din2 min v(din2) from=20n to=22.4n
-  meas tran d_din3 min v(din3) from=20n to=22.4n
-  meas tran d_din4 min v(din4) from=20n to=22.4n
-  meas tran d_din5 min v(din5) from=20n to=22.4n
-  meas tran d_din6 min v(din6) from=20n to=22.4n
-  meas tran d_din7 min v(din7) from=20n to=22.4n
-  meas tran d_din8 min v(din8) from=20n to=22.4n
-  meas tran d_din9 min v(din9) from=20n to=22.4n
-  meas tran d_din10 min v(din10) from=20n to=22.4n
-  meas tran d_din11 min v(din11) from=20n to=22.4n
-  meas tran d_din12 min v(din12) from=20n to=22.4n
-  meas tran d_din13 min v(din13) from=20n to=22.4n
-  meas tran d_din14 min v(din14) from=20n to=22.4n
-  meas tran d_din15 min v(din15) from=20n to=22.4n
-  meas tran e_din0 max v(din0) from=25n to=27.4n
-  meas tran e_din1 max v(din1) from=25n to=27.4n
-  meas tran e_din2 max v(din2) from=25n to=27.4n
-  meas tran e_din3 max v(din3) from=25n to=27.4n
-  meas tran e_din4 max v(din4) from=25n to=27.4n
-  meas tran e_din5 max v(din5) from=25n to=27.4n
-  meas tran e_din6 max v(din6) from=25n to=27.4n
-  meas tran e_din7 max v(din7) from=25n to=27.4n
-  meas tran e_din8 max v(din8) from=25n to=27.4n
-  meas tran e_din9 max v(din9) from=25n to=27.4n
-  meas tran e_din10 max v(din10) from=25n to=27.4n
-  meas tran e_din11 max v(din11) from=25n to=27.4n
-  meas tran e_din12 max v(din12) from=25n to=27.4n
-  meas tran e_din13 max v(din13) from=25n to=27.4n
-  meas tran e_din14 max v(din14) from=25n to=27.4n
-  meas tran e_din15 max v(din15) from=25n to=27.4n
-  let kept_rise = 1 and (d_din0 gt hi) and (d_din1 gt hi) and (d_din2 gt hi) and (d_din3 gt hi) and (d_din4 gt hi) and (d_din5 gt hi) and (d_din6 gt hi) and (d_din7 gt hi) and (d_din8 gt hi) and (d_din9 gt hi) and (d_din10 gt hi) and (d_din11 gt hi) and (d_din12 gt hi) and (d_din13 gt hi) and (d_din14 gt hi) and (d_din15 gt hi)
-  let kept_fall = 1 and (e_din0 lt lo) and (e_din1 lt lo) and (e_din2 lt lo) and (e_din3 lt lo) and (e_din4 lt lo) and (e_din5 lt lo) and (e_din6 lt lo) and (e_din7 lt lo) and (e_din8 lt lo) and (e_din9 lt lo) and (e_din10 lt lo) and (e_din11 lt lo) and (e_din12 lt lo) and (e_din13 lt lo) and (e_din14 lt lo) and (e_din15 lt lo)
-  if kept_rise = 0
-    let lost[0] = extra_ps
-  end
-  if kept_fall = 0
-    let lost[1] = extra_ps
-  end
-  let extra_ps = extra_ps + 1
-end
 if (lost[0] = 6) or (lost[1] = 6)
   echo "error: D was still lost 6 ps above its bisected hold"
   let failed = 1
