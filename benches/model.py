@@ -566,6 +566,7 @@ def offset_draw_deck(header, netlist):
     if count != 1:
         raise BenchError("sense_offset.sp: expected one include of sram_column")
     _, _, rest = body.partition("\n")
+    rest = rest.replace("$ROOT", str(ROOT))
     return "\n".join(["* model: sense offset draw", f".include {header}", f".include {netlist}", rest])
 
 

@@ -521,23 +521,29 @@ recorded in runs/.
    * - Read energy per word (extracted)
      - tt, 27 C, TRIM 2, checkerboard
      - 6 pJ
-     - 7.93 pJ (not met)
-     - signoff-20261226
+     - 8.27 pJ (not met)
+     - sense_amp_macro-20261226
    * - Sense-amplifier offset sigma (extracted)
-     - every corner, 30 samples
+     - bit lines driven by sources, SE from se_driver, every corner, 30
+       samples
      - 12 mV
-     - 11.29 mV worst (tt)
-     - signoff-20261226
+     - 10.82 mV worst (tt)
+     - sense_amp_offset-20261226
+   * - Sense-amplifier offset sigma (extracted)
+     - as above, tt, 100 samples; 300 samples
+     - 12 mV
+     - 10.83 mV; 11.06 mV
+     - sense_offset_long-20261226
    * - SE to SAQ with 50 mV on the bit lines
      - ss
      - 0.3 ns
-     - 0.417 ns (not met)
-     - signoff-20261226
+     - 0.437 ns (not met)
+     - sense_amp_offset-20261226
    * - Charge a read drawn by one sense amplifier
      - ss; tt
      - 60 fC (plan)
-     - 86.3 fC; 103.6 fC (not met)
-     - sense_amp-20261226
+     - 97.1 fC; 116.7 fC (not met)
+     - sense_amp_offset-20261226
    * - Read SNM, mean less 3 sigma
      - every corner, 40 samples
      - 60 mV
@@ -566,8 +572,8 @@ recorded in runs/.
    * - High bit line moved by the sense amplifier
      - tt (macro); tt, ss (trim_step)
      - 0.1 V
-     - 274 mV; 259 mV (not met)
-     - signoff-20261226
+     - 273 mV; 262 mV (not met)
+     - sense_amp_macro-20261226
    * - Array leakage
      - ff, 1.98 V, 85 C
      - 250 nA (stretch)
@@ -576,8 +582,8 @@ recorded in runs/.
    * - Model split against transistors at the predicted code
      - tt, 1.8 V, 27 C
      - 15 %
-     - 1.73 %
-     - signoff-20261226
+     - 2.01 %
+     - sense_amp_macro-20261226
    * - Area of the drawn column 15 (sixteen cells and periphery)
      - drawn layout, 4.00 x 87.45 um
      - none
@@ -588,8 +594,8 @@ The read energy depends on the word read and on the word read before it,
 because a Q output that rises draws its load's charge from the macro's
 supply. The energy of each word is given in the table below, from a run at
 tt, 1.8 V, 27 C and TRIM 2 that reads preset words, each read after its
-own inverse (macro_energy in runs/signoff-20261226.txt, column 15
-extracted). The limit is 6 pJ for every word, and every word misses it.
+own inverse (macro_energy in runs/sense_amp_macro-20261226.txt, column
+15 extracted). The limit is 6 pJ for every word, and every word misses it.
 The energy of each block of a read is in runs/energy_blocks-20261226.txt.
 
 .. list-table::
@@ -600,13 +606,13 @@ The energy of each block of a read is in runs/energy_blocks-20261226.txt.
      - Energy (pJ)
    * - 0x0000
      - 0xFFFF
-     - 7.54
+     - 7.88
    * - 0xFFFF
      - 0x0000
-     - 8.22 (worst)
+     - 8.56 (worst)
    * - 0x5555 and 0xAAAA
      - the other of the two
-     - 7.88
+     - 8.21
 
 The read butterfly of the bit cell is shown below. Both lobes are equal
 without mismatch, and the low node of a read rises to 236 mV.
@@ -646,15 +652,15 @@ controller's choice.
 --------------
 
 The read energy is above its limit for every word (section 6). By block,
-the sixteen sense amplifiers miss most: each draws 86 to 104 fC a read
+the sixteen sense amplifiers miss most: each draws 97 to 117 fC a read
 against the 60 fC of its budget, in the reset of its latch, x and tail
 nodes, its latch PMOS and its two buffer stages. The timer and the control
 block follow, and the bit lines swing about 0.7 V at TRIM 2 because every
 trim step is sized on fs and is about twice that on tt. The sense
-amplifier resolves 50 mV in 0.417 ns at ss against its 0.3 ns budget,
+amplifier resolves 50 mV in 0.437 ns at ss against its 0.3 ns budget,
 because latch units large enough for the offset limit regenerate slowly at
 -40 C. Its input units draw their channel charge from the bit lines as the
-tail falls, which moves the high bit line by up to 274 mV against 0.1 V.
+tail falls, which moves the high bit line by up to 273 mV against 0.1 V.
 The timer's bias is 1.8 to 2.4% above its final value at the DWL edge, the
 same in every cycle. The 20-die trim sweep was not run again in full on
 this circuit (section 5.3). Noise is an estimate from .noise, and no

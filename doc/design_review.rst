@@ -332,12 +332,13 @@ runs named.
        taken at the amplifier's inputs, where a replica of its tail
        reaches 1% of its current, and names its column.
      - macro_typical prints input_split_ratio, 1.000 on column 15 (the
-       inputs are the bit lines). sense_resolve is 0.417 ns at ss against
-       0.3 (listed). The offset sigma on the extracted column is 10.1 to
-       11.3 mV against 12 (designed for 9; 9.3 to 9.8 mV on the schematic).
-       The kick on the high bit line is 274 mV in macro_typical against 100
-       (listed), and the amplifier draws 86 to 104 fC a read against 60
-       (``runs/signoff-20261226.txt``, ``runs/sense_amp-20261226.txt``).
+       inputs are the bit lines). With latch units W 2.8, sense_resolve is
+       0.437 ns at ss against 0.3 (listed), the offset sigma on the
+       extracted column is 9.93 to 10.82 mV against 12 (finding 32), and
+       the amplifier draws 97 to 117 fC a read against 60
+       (``runs/sense_amp_offset-20261226.txt``). The kick on the high bit
+       line is 273 mV in macro_typical against 100 (listed,
+       ``runs/sense_amp_macro-20261226.txt``).
    * - 20
      - The timer took a third of the read energy, and the stated cause of
        the miss was wrong.
@@ -348,8 +349,9 @@ runs named.
        per-block energy run gives each block's share.
      - ``runs/energy_blocks-20261226.txt``: the blocks sum to energy_pj.
        read_energy is 7.93 pJ at tt and TRIM 2, from 11.73 pJ on the
-       drawn loads before the changes, and stays missed (listed with the
-       block that misses).
+       drawn loads before the changes, and 8.27 pJ with the wider latch
+       units of finding 32 (``runs/sense_amp_macro-20261226.txt``). It
+       stays missed (listed with the block that misses).
    * - 21
      - The trim's first steps were dead and its later steps twice too
        coarse.
@@ -369,8 +371,9 @@ runs named.
      - The model is fitted on a column read with the drawn load and a
        decoder-like word-line edge, and judged against a separate macro
        run on the drawn column at the predicted code.
-     - model_agreement 1.73 % at tt (``runs/signoff-20261226.txt``); the
-       model against the macro at every code on tt and ss is within -6.1 to
+     - model_agreement 2.01 % at tt
+       (``runs/sense_amp_macro-20261226.txt``); the model against the
+       macro at every code on tt and ss is within -6.1 to
        +3.1 % from code 2 up and +10.9 % at code 1 on tt
        (``runs/model-20261226.txt``).
    * - 23
@@ -464,3 +467,10 @@ built against each finding.
      - input_setup moves D alone with WE high.
      - Own row input_hold_d: 0.220 ns at ss, against 0.216 ns for A and WE
        (``runs/input_hold-20261226.txt``).
+   * - 32
+     - The offset bench fed the bit lines through 10 kOhm and SE from a fast
+       buffer, hiding 12.3 to 13.1 mV at four corners.
+     - serious
+     - Sources drive the bit lines, se_driver drives SE. Latch units W 2.8.
+     - 9.93 to 10.82 mV; 11.06 mV over 300 seeds
+       (``runs/sense_offset_long-20261226.txt``).

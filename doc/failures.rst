@@ -264,6 +264,17 @@ what was changed. Run records are in ``runs/``.
    Magic moved a port label placed on a via onto the via layer, and the
    port was lost. Port labels are kept off vias.
 
+3.20 Offset measured through 10 kOhm and a fast SE edge
+   sense_offset fed the bit lines through two 10 kOhm resistors and drove
+   SE from a buf_8 on a 0.1 ns edge without the other amplifiers' reset
+   gates. The macro has no such resistor, and its SE comes from se_driver
+   on the timer's ramp. Driven as in the macro, the amplifier read 12.3 to
+   13.1 mV over 200 to 300 seeds at tt, ff, sf and fs, while seeds 1 to 30
+   passed at 10.3 to 11.6 mV. The latch units were widened from W 2 to
+   W 2.8, which gives 9.9 to 10.8 mV over seeds 1 to 30
+   (``runs/sense_offset_long-20261226.txt``,
+   ``runs/sense_amp_offset-20261226.txt``).
+
 4. Macro
 --------
 

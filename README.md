@@ -56,10 +56,10 @@ doc/design_review.rst.
 Every figure below is from ngspice on the transistor-level netlists. Column
 15 of the macro and the column of sense_offset simulate the C-only
 extraction of the drawn column, and the fifteen schematic columns carry
-the drawn column's wire on every net (column_load, within 8.1%, runs/signoff-20261226.txt). Those
-rows are marked "extracted" (values.csv labels every row "schematic",
-because the other blocks are not drawn; the cells.spice of each run holds
-the extraction). The run that made each figure is named in the last column
+the drawn column's wire on every net (column_load, within 7.6%,
+runs/sense_amp_offset-20261226.txt). Those rows are marked "extracted"
+(values.csv labels every row "schematic", because the other blocks are not
+drawn; the cells.spice of each run holds the extraction). The run that made each figure is named in the last column
 (files in runs/).
 
 | Row | Limit | Figure | Corners | Run |
@@ -69,25 +69,26 @@ the extraction). The run that made each figure is named in the last column
 | read_access (extracted) | at most 4.5 ns | 2.73 ns worst (ss) | all five, 2 dice each | signoff-20261226 |
 | read_access_stretch (extracted) | at most 3.0 ns | 2.73 ns worst (ss), met | all five, 2 dice each | signoff-20261226 |
 | bitline_split (extracted) | at least 0, 4 sigma (goal) | 90.4 mV least (fs, column 14), 8.0 sigma, goal met | all five, 2 dice each | signoff-20261226 |
-| sense_offset_sigma (extracted) | at most 12 mV | 10.1 to 11.3 mV | all five, 30 samples | signoff-20261226 |
+| sense_offset_sigma (extracted) | at most 12 mV | 9.93 to 10.82 mV, bit lines driven by sources, SE from se_driver | all five, 30 samples | sense_amp_offset-20261226 |
+| sense_offset_sigma_100 (own, extracted) | at most 12 mV | 10.83 mV (11.06 mV over 300 seeds) | tt, 100 samples | sense_offset_long-20261226 |
 | read_snm | mean - 3 sigma at least 60 mV | 127.2 mV (sf) | all five, 40 samples | signoff-20261226 |
 | write_time | at most 1 ns | 0.369 ns | ss, 30 samples | signoff-20261226 |
 | trim_step | at least 0, 3 sigma (goal) | 104.4 mV at ss, 9.2 sigma, goal met | ss | signoff-20261226 |
-| read_energy (extracted) | at most 6 pJ | 7.93 pJ, missed | tt, TRIM 2 | signoff-20261226 |
-| read_energy_pattern (own, extracted) | at most 6 pJ | 8.22 pJ worst word, missed | tt, TRIM 2 | signoff-20261226 |
+| read_energy (extracted) | at most 6 pJ | 8.27 pJ, missed | tt, TRIM 2 | sense_amp_macro-20261226 |
+| read_energy_pattern (own, extracted) | at most 6 pJ | 8.56 pJ worst word, missed | tt, TRIM 2 | sense_amp_macro-20261226 |
 | array_leakage (stretch) | at most 250 nA | 23.7 nA | ff, 85 C | signoff-20261226 |
-| model_agreement | at most 15 % | 1.73 % | tt | signoff-20261226 |
+| model_agreement | at most 15 % | 2.01 % | tt | sense_amp_macro-20261226 |
 | model_code (stretch) | none | 2 at every corner | all five | signoff-20261226 |
 | trim_code (extracted) | none | 1 to 2; 2 at tt | all five, 2 dice each | signoff-20261226 |
-| column_load_match (own) | every net within 10 % | 8.12 % (xl) | tt | signoff-20261226 |
+| column_load_match (own) | every net within 10 % | 7.59 % | tt | sense_amp_offset-20261226 |
 | pcb_balance (own, sram_column.toml) | at most 1 mV | 0.27 mV (tt), 0.21 mV (ss) | tt, ss | column_layout-20261226 |
-| trim_code0_split (own) | at most 8 mV | 1.97 mV (tt), 0.55 mV (ss) | 1.62 V, 27 C | signoff-20261226 |
-| trim_step_at_trim (own) | at least 48 mV | 122 mV (tt), 98 mV (ss) | 1.62 V, 27 C | signoff-20261226 |
-| trim_code6_split (own) | at least 32 mV | 725 mV (ss) | 1.62 V, 27 C | signoff-20261226 |
-| bias_settled (own) | at most 1 % | 2.39 % (tt), missed | tt, ss | signoff-20261226 |
-| word_line_cut, sense_cut (own) | at most 150 ps | 101 ps (ss), 68 ps (tt) | ss; tt | signoff-20261226 |
-| trim_kick, sense_kick (own) | at most 100 mV | 259 mV, 274 mV, missed | tt, ss; tt | signoff-20261226 |
-| sense_resolve (own) | at most 0.3 ns | 0.417 ns, missed | ss | signoff-20261226 |
+| trim_code0_split (own) | at most 8 mV | 1.56 mV (tt), 0.42 mV (ss) | 1.62 V, 27 C | sense_amp_macro-20261226 |
+| trim_step_at_trim (own) | at least 48 mV | 121 mV (tt), 98 mV (ss) | 1.62 V, 27 C | sense_amp_macro-20261226 |
+| trim_code6_split (own) | at least 32 mV | 725 mV (ss) | 1.62 V, 27 C | sense_amp_macro-20261226 |
+| bias_settled (own) | at most 1 % | 2.39 % (tt), missed | tt, ss | sense_amp_macro-20261226 |
+| word_line_cut, sense_cut (own) | at most 150 ps | 101 ps (ss), 69 ps (tt) | ss; tt | sense_amp_macro-20261226 |
+| trim_kick, sense_kick (own) | at most 100 mV | 262 mV, 273 mV, missed | tt, ss; tt | sense_amp_macro-20261226 |
+| sense_resolve (own) | at most 0.3 ns | 0.437 ns, missed | ss | sense_amp_offset-20261226 |
 | q_edge (own) | at most 0.4 ns | 0.323 ns | ss | signoff-20261226 |
 | write_edge, precharge_restore (own) | at most 0.3 ns, 2 ns | 0.192 ns, 0.893 ns | worst of five (ss) | signoff-20261226 |
 | input_setup, input_hold (own) | at most 1.5 ns, 0.5 ns | 0.075 ns, 0.220 ns (A and WE 0.216 ns) | ss | input_hold-20261226 |
@@ -106,10 +107,11 @@ split against the macro's at every code on tt and ss is recorded in
 runs/model-20261226.txt (within -6.1 to +3.1 % from code 2 up).
 
 The read energy by block at tt is in runs/energy_blocks-20261226.txt. The
-sixteen sense amplifiers, at 86 to 104 fC a read against the 60 fC of
-their budget, miss the most, then the timer and ctrl. The kick of the
-input units on the lighter compact bit line (274 mV) and the slow latch at
-ss are listed with the energy in signoff/pending, which CI prints.
+sixteen sense amplifiers, at 97 to 117 fC a read against the 60 fC of
+their budget (runs/sense_amp_offset-20261226.txt), miss the most, then the
+timer and ctrl. The kick of the input units on the lighter compact bit
+line (273 mV) and the slow latch at ss are listed with the energy in
+signoff/pending, which CI prints.
 
 ## 2. Use
 
