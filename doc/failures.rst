@@ -380,6 +380,14 @@ what was changed. Run records are in ``runs/``.
    the metastable window. D holds 0.220 ns at ss
    (``runs/input_hold-20261226.txt``).
 
+4.15 Sign-off ran past its time-outs
+   A clean-clone run stopped three trimmed dice after 30 minutes,
+   input_setup after 25 and one fault run after 6, because this machine ran
+   the same decks about 1.6 times slower than when those minutes were set.
+   Every time-out is now doubled (patience = 2), and the input timing rows,
+   whose bench is the longest single run, stand before the other own rows
+   so that it starts early (``runs/signoff-ci2-20261226.txt``).
+
 5. Error model
 --------------
 
